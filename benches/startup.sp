@@ -1,0 +1,26 @@
+* wavmir start-up: supply ramp of ramp_us with en tied high, 150 us after the ramp
+
+.include benches/wavmir_probed.spice
+.include benches/loads.spice
+
+.param ramp_us=1
+.csparam run_stop={ramp_us*1u+150u}
+vsupply supply 0 pwl(0 0 {ramp_us*1u} {vdd})
+rsupply supply vdd 1
+vload vload 0 pwl(0 0 {ramp_us*1u} {vdd})
+venable enable 0 pwl(0 0 {ramp_us*1u} {vdd})
+renable enable en 1k
+
+xdut vdd 0 en isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 wavmir_probed
+xload vload isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 loaded_outputs
+
+.options method=gear reltol=1e-4
+.control
+save v(vdd) i(v.xdut.vion_ref)
++ i(v.xload.vsnk0) i(v.xload.vsnk1) i(v.xload.vsnk2) i(v.xload.vsnk3)
++ i(v.xload.vsnk4) i(v.xload.vsnk5) i(v.xload.vsnk6) i(v.xload.vsnk7)
++ i(v.xload.vsrc0) i(v.xload.vsrc1) i(v.xload.vsrc2) i(v.xload.vsrc3)
+tran 20n $&run_stop 0 100n
+write startup.raw
+.endc
+.end

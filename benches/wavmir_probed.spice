@@ -1,0 +1,20 @@
+* wavmir wired as spice/wavmir.spice, with ammeters in the two reference feeds
+
+.subckt wavmir_probed vdd vss en isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3
+
+xcore vdd vss en pd pd_b ion_ref_feed ion_vb wavmir_core
+vion_ref ion_ref_feed ion_ref 0
+
+xnbank vdd vss pd ion_ref ion_vb vgn_raw vgn vbn_raw vbn
++ isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 iop_ref iop_vb wavmir_nbank
+
+xpsrc vdd vss pd_b iop_ref_diode iop_vb vgp_raw vgp vbp_raw vbp
++ isrc0 isrc1 isrc2 isrc3 wavmir_psrc
+viop_ref iop_ref_diode iop_ref 0
+
+xfgn vgn_raw vgn vss vss wavmir_filter r_len=96u c_side=36u
+xfbn vbn_raw vbn vss vss wavmir_filter r_len=96u c_side=36u
+xfgp vgp_raw vgp vdd vss wavmir_filter r_len=245u c_side=72u
+xfbp vbp_raw vbp vdd vss wavmir_filter r_len=245u c_side=72u
+
+.ends wavmir_probed

@@ -1,0 +1,168 @@
+"""Loop gain of the core and of the two reference loops, by Middlebrook's double injection.
+
+Each loop is broken at one gate inside the cell netlist that signoff prepared
+($SIGNOFF_NETLIST): a series voltage source and a shunt current source are put
+between the gate and the net that drives it, and the whole macro is run on its
+loads at the corner ($SIGNOFF_HEADER). The two AC runs combine into the return
+ratio T = (Tv Ti - 1) / (Tv + Ti + 2), positive for negative feedback.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import ngraw  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# name, subcircuit, instance path from the top, device whose gate is broken
+LOOPS = [
+    ("core", "wavmir_core", "xdut.xcore", "XMP1"),
+    ("ref_n", "wavmir_sinks", "xdut.xnbank.xsinks", "XMREFB"),
+    ("ref_p", "wavmir_psrc", "xdut.xpsrc", "XMREFB"),
+]
+
+BENCH = """\
+.include {header}
+.include {cells}
+.include {root}/benches/wavmir_probed.spice
+.include {root}/benches/loads.spice
+
+vsupply vdd 0 {{vdd}}
+vload vload 0 {{vdd}}
+venable enable 0 {{vdd}}
+renable enable en 1k
+
+xdut vdd 0 en isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 wavmir_probed
+xload vload isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 loaded_outputs
+
+.param loop_current=0
+.control
+set num_threads=1
+save v({path}.loop_a) v({path}.loop_b) i(v.{path}.vloop) i(v.xdut.vion_ref)
+op
+write loop.raw
+set appendwrite
+ac dec 20 100 10g
+write loop.raw
+alterparam loop_current=1
+reset
+ac dec 20 100 10g
+write loop.raw
+.endc
+.end
+"""
+
+
+class LoopError(Exception):
+    pass
+
+
+def broken_netlist(text, subckt, device):
+    """The cell netlist with device's gate moved to loop_b, fed from its net through the probe."""
+    lines = text.split("\n")
+    inside = False
+    found = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == subckt
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower() == device.lower():
+            if found is not None:
+                raise LoopError(f"{device} stands twice in {subckt}")
+            found = index
+    if found is None:
+        raise LoopError(f"{subckt} has no device {device}")
+    words = lines[found].split()
+    net = words[2]
+    words[2] = "loop_b"
+    lines[found] = " ".join(words)
+    probe = [f"vloop loop_b loop_a dc 0 ac {{1-loop_current}}",
+             f"iloop 0 loop_b dc 0 ac {{loop_current}}",
+             f"vloop_join loop_a {net} 0"]
+    # the zero-volt join gives the driving side a local name whether or not the net is a port
+    lines[found + 1:found + 1] = probe
+    return "\n".join(lines)
+
+
+def return_ratio(plots, path):
+    ac = [plot["vectors"] for plot in plots if plot["name"].lower().startswith("ac")]
+    if len(ac) != 2:
+        raise LoopError(f"expected two AC runs, found {len(ac)}")
+    voltage_run, current_run = ac
+    a = ngraw.vector(voltage_run, f"v({path}.loop_a)")
+    b = ngraw.vector(voltage_run, f"v({path}.loop_b)")
+    through = ngraw.vector(current_run, f"i(v.{path}.vloop)")
+    tv = -a / b
+    ti = through / (1 - through)
+    frequency = np.real(ngraw.vector(voltage_run, "frequency"))
+    return frequency, (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(frequency, ratio):
+    magnitude = np.abs(ratio)
+    if magnitude[0] <= 1:
+        raise LoopError("loop gain is under 1 at the lowest frequency, so there is no crossover")
+    crossing = np.nonzero(magnitude < 1)[0]
+    if crossing.size == 0:
+        raise LoopError("loop gain never falls under 1 in the AC range")
+    index = crossing[0]
+    phase = np.unwrap(np.angle(ratio))
+    share = (np.log(magnitude[index - 1])) / (np.log(magnitude[index - 1]) - np.log(magnitude[index]))
+    at_crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return 180 + np.degrees(at_crossing), frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share
+
+
+def run_loop(name, subckt, path, device, folder, header, cells_text):
+    work = folder / f"loop_{name}"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "cells.spice").write_text(broken_netlist(cells_text, subckt, device))
+    deck = f"* loop gain {name}\n" + BENCH.format(header=header, cells=work / "cells.spice", root=ROOT, path=path)
+    (work / "loop.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=work, capture_output=True, text=True, timeout=600)
+    (work / "loop.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout + done.stderr):
+        raise LoopError(f"ngspice failed on loop {name}; see {work / 'loop.log'}")
+    plots = ngraw.read(work / "loop.raw")
+    operating = plots[0]["vectors"]
+    core = float(np.real(ngraw.vector(operating, "i(v.xdut.vion_ref)"))[0])
+    frequency, ratio = return_ratio(plots, path)
+    return core, frequency, ratio
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = os.environ["SIGNOFF_HEADER"]
+    cells_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    results = {}
+    for name, subckt, path, device in LOOPS:
+        results[name] = run_loop(name, subckt, path, device, folder, header, cells_text)
+    core, frequency, ratio = results["core"]
+    print(f"core_loop_db = {20 * np.log10(np.max(np.abs(ratio))):.4g}")
+    margins = {}
+    for name in ("ref_n", "ref_p"):
+        margin, crossover = phase_margin(*results[name][1:])
+        margins[name] = margin
+        print(f"{name}_pm_deg = {margin:.4g}")
+        print(f"{name}_crossover_mhz = {crossover / 1e6:.4g}")
+    print(f"ref_pm_deg = {measure.least(margins)[1]:.4g}")
+    print(f"core_ua = {core * 1e6:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LoopError, ngraw.RawError, measure.MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"loopgain failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,251 @@
+"""Figures of the wavmir benches, read from the raw file that each deck writes.
+
+Usage: python3 scripts/post.py BENCH, in the run folder or with SIGNOFF_DIR set.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import ngraw  # noqa: E402
+
+SINKS = [f"i(v.xload.vsnk{index})" for index in range(8)]
+SOURCES = [f"i(v.xload.vsrc{index})" for index in range(4)]
+REF_N = "i(v.xdut.vion_ref)"
+REF_P = "i(v.xdut.viop_ref)"
+NOMINAL = 20e-6
+
+
+def run_folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def load(name, plot=None):
+    return ngraw.plot(run_folder() / name, plot)
+
+
+def say(name, value, digits=4):
+    if not np.isfinite(value):
+        raise measure.MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.{digits}g}")
+
+
+def output_names():
+    return SINKS + SOURCES
+
+
+def means(vectors, names, begin, end):
+    time = ngraw.vector(vectors, "time")
+    return {name: measure.window_mean(time, ngraw.vector(vectors, name), begin, end) for name in names}
+
+
+def ratio_errors(currents):
+    """Error of each output against twice its own reference branch, in %."""
+    errors = {}
+    for name in SINKS:
+        errors[name] = 100 * (currents[name] / (2 * currents[REF_N]) - 1)
+    for name in SOURCES:
+        errors[name] = 100 * (currents[name] / (2 * currents[REF_P]) - 1)
+    return errors
+
+
+def function():
+    vectors = load("function.raw")
+    currents = means(vectors, output_names() + [REF_N, REF_P, "v(vdd)"], 55e-6, 60e-6)
+    _, output_error = measure.worst({name: 100 * (currents[name] / NOMINAL - 1) for name in output_names()})
+    _, ratio_error = measure.worst(ratio_errors(currents))
+    say("output_error_pct", abs(output_error))
+    say("ratio_error_pct", abs(ratio_error))
+    say("core_ua", currents[REF_N] * 1e6)
+    say("ref_p_ua", currents[REF_P] * 1e6)
+    for index, name in enumerate(SINKS):
+        say(f"isnk{index}_ua", currents[name] * 1e6, 6)
+    for index, name in enumerate(SOURCES):
+        say(f"isrc{index}_ua", currents[name] * 1e6, 6)
+
+    # headroom: the supply falls slowly after 60 us until the core current drops by 1%
+    time = ngraw.vector(vectors, "time")
+    core = ngraw.vector(vectors, REF_N)
+    supply = ngraw.vector(vectors, "v(vdd)")
+    after = time > 60e-6
+    low = np.nonzero(after & (core < 0.99 * currents[REF_N]))[0]
+    if low.size == 0:
+        raise measure.MeasureError("core current never fell by 1% on the supply ramp, so the spare is unknown")
+    say("core_spare_mv", 1000 * (currents["v(vdd)"] - supply[low[0]]))
+
+    margins = [name for name in vectors if name.startswith("margin_")]
+    for name in sorted(margins):
+        value = measure.window_mean(time, vectors[name], 55e-6, 60e-6)
+        say(f"{name[len('margin_'):]}_margin_mv", 1000 * value)
+
+
+def sweep_errors(vectors, pins, reference, top=None):
+    sweep = np.real(ngraw.vector(vectors, "v(sweep)"))
+    keep = np.ones(sweep.size, dtype=bool) if top is None else sweep <= top + 1e-6
+    if np.count_nonzero(keep) < 2:
+        raise measure.MeasureError("fewer than two sweep points lie in the range")
+    reference_current = np.real(ngraw.vector(vectors, reference))[keep]
+    errors = {}
+    for name in pins:
+        current = np.real(ngraw.vector(vectors, name))[keep]
+        errors[name] = 100 * (current / (2 * reference_current) - 1)
+    return sweep[keep], errors
+
+
+def compliance():
+    vectors = load("compliance.raw")
+    sweep, errors = sweep_errors(vectors, [f"i(vsnk{index})" for index in range(8)], REF_N)
+    worst_name, worst_error = measure.worst({name: measure.worst(list(enumerate(error)))[1]
+                                             for name, error in errors.items()})
+    say("sink_error_pct", abs(worst_error))
+    edges = {name: measure.compliance_edge(sweep, error) for name, error in errors.items()}
+    say("sink_edge_v", measure.worst(edges, key=lambda value: value)[1])
+    say("core_ua", float(np.mean(np.real(ngraw.vector(vectors, REF_N)))) * 1e6)
+
+
+def source_compliance():
+    vectors = load("source_compliance.raw")
+    supply = float(np.mean(np.real(ngraw.vector(vectors, "v(vdd)"))))
+    sweep, errors = sweep_errors(vectors, [f"i(vsrc{index})" for index in range(4)], REF_P, supply - 0.4)
+    _, worst_error = measure.worst({name: measure.worst(list(enumerate(error)))[1]
+                                    for name, error in errors.items()})
+    say("source_error_pct", abs(worst_error))
+    say("core_ua", float(np.mean(np.real(ngraw.vector(vectors, REF_N)))) * 1e6)
+
+
+STEPS = [(50e-6, 100e-6), (150e-6, 200e-6), (250e-6, 300e-6)]
+
+
+def step():
+    vectors = load("step.raw")
+    shifts = {}
+    core_shifts = {}
+    for index, (edge, end) in enumerate(STEPS):
+        before = means(vectors, output_names() + [REF_N], edge - 5e-6, edge)
+        after = means(vectors, output_names() + [REF_N], end - 5e-6, end)
+        for name in output_names():
+            shifts[f"{name} step {index}"] = 100 * (after[name] / before[name] - 1)
+        core_shifts[index] = 100 * (after[REF_N] / before[REF_N] - 1)
+    say("shift_pct", abs(measure.worst(shifts)[1]))
+    say("core_shift_pct", abs(measure.worst(core_shifts)[1]))
+    time = ngraw.vector(vectors, "time")
+    say("core_ua", measure.window_mean(time, ngraw.vector(vectors, REF_N), 45e-6, 50e-6) * 1e6)
+
+
+RIPPLE_START = 40e-6
+RIPPLE_FREQUENCY = 20e6
+RIPPLE_CYCLES = 60
+
+
+def ripple():
+    vectors = load("ripple.raw")
+    time = ngraw.vector(vectors, "time")
+    end = RIPPLE_START + RIPPLE_CYCLES / RIPPLE_FREQUENCY
+    begin = end - 10 / RIPPLE_FREQUENCY
+    window = (time >= begin) & (time <= end)
+    if np.count_nonzero(window) < 200:
+        raise measure.MeasureError("too few points in the last ten ripple cycles")
+    ripples = {}
+    for name in SOURCES:
+        current = ngraw.vector(vectors, name)
+        mean = measure.window_mean(time, current, begin, end)
+        ripples[name] = 100 * np.max(np.abs(current[window] - mean)) / mean
+    say("source_ripple_pct", measure.worst(ripples)[1])
+    say("core_ua", measure.window_mean(time, ngraw.vector(vectors, REF_N), begin, end) * 1e6)
+
+
+def settle_and_least(vectors, start):
+    time = ngraw.vector(vectors, "time")
+    signals = np.array([ngraw.vector(vectors, name) for name in output_names()])
+    if np.any(signals[:, -1] <= 0):
+        say("settle_us", (time[-1] - start) * 1e6)
+    else:
+        say("settle_us", measure.settling_time(time, signals, start) * 1e6)
+    say("least_ua", measure.least({name: signals[index, -1] for index, name in enumerate(output_names())})[1] * 1e6)
+    say("core_ua", ngraw.vector(vectors, REF_N)[-1] * 1e6)
+
+
+def startup():
+    ramp = float(os.environ["SIGNOFF_RAMP_US"]) * 1e-6 if "SIGNOFF_RAMP_US" in os.environ else None
+    vectors = load("startup.raw")
+    if ramp is None:
+        raise measure.MeasureError("SIGNOFF_RAMP_US is not set, so the end of the ramp is unknown")
+    settle_and_least(vectors, ramp)
+
+
+ENABLE_FALL = 40e-6
+ENABLE_RISE = 70e-6
+
+
+def enable():
+    vectors = load("enable.raw")
+    time = ngraw.vector(vectors, "time")
+    supply = ngraw.vector(vectors, "v(vdd)")
+    read = np.searchsorted(time, ENABLE_RISE)
+    if time[read] - ENABLE_RISE > 1e-9:
+        read -= 1
+    distance = {}
+    for name in vectors:
+        if name.startswith("v(off_n_"):
+            distance[name] = abs(vectors[name][read])
+        elif name.startswith("v(off_p_"):
+            distance[name] = abs(supply[read] - vectors[name][read])
+    if len(distance) < 8:
+        raise measure.MeasureError(f"only {len(distance)} gate lines were saved")
+    say("off_rail_mv", 1000 * measure.worst(distance)[1])
+    say("off_supply_ua", measure.window_mean(time, ngraw.vector(vectors, "i(supply_current)"),
+                                             ENABLE_RISE - 5e-6, ENABLE_RISE - 1e-9) * 1e6)
+    settle_and_least(vectors, ENABLE_RISE)
+
+
+def mismatch():
+    vectors = load("mismatch.raw")
+    currents = means(vectors, [SINKS[0], SINKS[7], REF_N], 35e-6, 40e-6)
+    pair = 100 * (currents[SINKS[0]] - currents[SINKS[7]]) / (0.5 * (currents[SINKS[0]] + currents[SINKS[7]]))
+    say("sink_pair_pct", pair)
+    say("isnk0_ua", currents[SINKS[0]] * 1e6, 6)
+    say("core_ua", currents[REF_N] * 1e6, 6)
+
+
+def quiescent():
+    vectors = load("quiescent.raw")
+    currents = means(vectors, SOURCES + ["i(supply_current)", REF_N], 35e-6, 40e-6)
+    delivered = sum(currents[name] for name in SOURCES)
+    say("iq_ua", (currents["i(supply_current)"] - delivered) * 1e6)
+    say("core_ua", currents[REF_N] * 1e6)
+
+
+def zout():
+    vectors = load("zout.raw", "AC")
+    frequency = np.real(ngraw.vector(vectors, "frequency"))
+    current = ngraw.vector(vectors, "i(vpin)")
+    index = int(np.argmin(np.abs(frequency - 10e6)))
+    if abs(frequency[index] / 10e6 - 1) > 1e-3:
+        raise measure.MeasureError("the AC run has no point at 10 MHz")
+    say("sink_zout_kohm", 1 / abs(current[index]) / 1e3)
+    operating = load("zout.raw", "Operating")
+    say("core_ua", float(np.real(ngraw.vector(operating, REF_N))[0]) * 1e6)
+
+
+BENCHES = {function.__name__: function for function in
+           (function, compliance, source_compliance, step, ripple, startup, enable, mismatch, quiescent, zout)}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except (ngraw.RawError, measure.MeasureError, OSError, KeyError) as error:
+        print(f"post {argv[1]} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,62 @@
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def subckt_lines(path, name):
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    body, inside = [], False
+    for line in lines:
+        words = line.lower().split()
+        if words[:2] == [".subckt", name]:
+            inside, ports = True, words[2:]
+        elif inside and words[0] == ".ends":
+            return ports, body
+        elif inside:
+            body.append(words)
+    raise AssertionError(f"{path} has no complete .subckt {name}")
+
+
+def merged(body):
+    """Instances with every zero-volt ammeter removed and its two nets joined."""
+    alias = {}
+    for words in body:
+        if words[0].startswith("v") and len(words) == 4 and words[3] in ("0", "dc0"):
+            alias[words[1]] = words[2]
+    kept = []
+    for words in body:
+        if words[0].startswith("v") and words[1] in alias:
+            continue
+        kept.append(tuple(alias.get(word, word) for word in words))
+    return sorted(kept)
+
+
+def test_probed_wiring_equals_the_macro():
+    ports, macro = subckt_lines(ROOT / "spice/wavmir.spice", "wavmir")
+    probed_ports, probed = subckt_lines(ROOT / "benches/wavmir_probed.spice", "wavmir_probed")
+    assert ports == probed_ports
+    assert merged(probed) == merged(macro)
+
+
+def test_probed_copy_holds_the_two_ammeters():
+    _, probed = subckt_lines(ROOT / "benches/wavmir_probed.spice", "wavmir_probed")
+    names = {words[0] for words in probed if words[0].startswith("v")}
+    assert names == {"vion_ref", "viop_ref"}
+
+
+def test_a_changed_filter_is_seen(tmp_path):
+    text = re.sub(r"r_len=(\d+)u", r"r_len=\g<1>1u", (ROOT / "benches/wavmir_probed.spice").read_text(), count=1)
+    changed = tmp_path / "probed.spice"
+    changed.write_text(text)
+    _, macro = subckt_lines(ROOT / "spice/wavmir.spice", "wavmir")
+    _, probed = subckt_lines(changed, "wavmir_probed")
+    assert merged(probed) != merged(macro)

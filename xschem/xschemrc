@@ -1,0 +1,5 @@
+# the kit's rc reads PDK from the environment, which may name another kit
+set ::env(PDK) ihp-sg13g2
+source $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+set netlist_dir [pwd]/build/netlists
