@@ -1,4 +1,4 @@
-* wavmir sink compliance: every sink pin swept together, sources on their loads
+* wavmir sink compliance: every sink pin swept together from 0.2 V, sources on their loads
 
 .include benches/wavmir_probed.spice
 .include benches/loads.spice
@@ -27,7 +27,7 @@ xs3 isrc3 source_load
 
 .control
 save v(sweep) i(v.xdut.vion_ref) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsnk4) i(vsnk5) i(vsnk6) i(vsnk7)
-dc vsweep 0.4 1.0 0.01
+dc vsweep 0.2 1.0 0.01
 write compliance.raw
 .endc
 .end

@@ -17,6 +17,7 @@ xload vload isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 is
 save v(vdd) i(vsupply) i(v.xdut.vion_ref)
 + v(xdut.vgn_raw) v(xdut.vgn) v(xdut.vbn_raw) v(xdut.vbn)
 + v(xdut.vgp_raw) v(xdut.vgp) v(xdut.vbp_raw) v(xdut.vbp)
++ v(xdut.xcore.ngate) v(xdut.xcore.vbn) v(xdut.xcore.pgate) v(xdut.xcore.vbp)
 + i(v.xload.vsnk0) i(v.xload.vsnk1) i(v.xload.vsnk2) i(v.xload.vsnk3)
 + i(v.xload.vsnk4) i(v.xload.vsnk5) i(v.xload.vsnk6) i(v.xload.vsnk7)
 + i(v.xload.vsrc0) i(v.xload.vsrc1) i(v.xload.vsrc2) i(v.xload.vsrc3)
@@ -30,8 +31,13 @@ let off_p_vgp_raw = v(xdut.vgp_raw)
 let off_p_vgp = v(xdut.vgp)
 let off_p_vbp_raw = v(xdut.vbp_raw)
 let off_p_vbp = v(xdut.vbp)
+let off_n_core_ngate = v(xdut.xcore.ngate)
+let off_n_core_vbn = v(xdut.xcore.vbn)
+let off_p_core_pgate = v(xdut.xcore.pgate)
+let off_p_core_vbp = v(xdut.xcore.vbp)
 write enable.raw time v(vdd) supply_current i(v.xdut.vion_ref)
 + off_n_vgn_raw off_n_vgn off_n_vbn_raw off_n_vbn off_p_vgp_raw off_p_vgp off_p_vbp_raw off_p_vbp
++ off_n_core_ngate off_n_core_vbn off_p_core_pgate off_p_core_vbp
 + i(v.xload.vsnk0) i(v.xload.vsnk1) i(v.xload.vsnk2) i(v.xload.vsnk3)
 + i(v.xload.vsnk4) i(v.xload.vsnk5) i(v.xload.vsnk6) i(v.xload.vsnk7)
 + i(v.xload.vsrc0) i(v.xload.vsrc1) i(v.xload.vsrc2) i(v.xload.vsrc3)

@@ -18,7 +18,16 @@ save v(vdd) i(v.xdut.vion_ref) i(v.xdut.viop_ref)
 + i(v.xload.vsnk0) i(v.xload.vsnk1) i(v.xload.vsnk2) i(v.xload.vsnk3)
 + i(v.xload.vsnk4) i(v.xload.vsnk5) i(v.xload.vsnk6) i(v.xload.vsnk7)
 + i(v.xload.vsrc0) i(v.xload.vsrc1) i(v.xload.vsrc2) i(v.xload.vsrc3)
++ v(xdut.ion_ref) v(xdut.xnbank.xsinks.mid_ref) @n.xdut.xnbank.xsinks.xmcascode_ref.nsg13_lv_nmos[vdss]
++ v(xdut.xpsrc.ref_mid) v(xdut.iop_ref_diode) @n.xdut.xpsrc.xmref_cascode.nsg13_lv_pmos[vdss]
 tran 20n 160u 0 100n
-write function.raw
+
+* reference cascodes: drain-source voltage above the model's saturation voltage
+let margin_ref_n = v(xdut.ion_ref) - v(xdut.xnbank.xsinks.mid_ref) - @n.xdut.xnbank.xsinks.xmcascode_ref.nsg13_lv_nmos[vdss]
+let margin_ref_p = v(xdut.xpsrc.ref_mid) - v(xdut.iop_ref_diode) - @n.xdut.xpsrc.xmref_cascode.nsg13_lv_pmos[vdss]
+write function.raw time v(vdd) i(v.xdut.vion_ref) i(v.xdut.viop_ref)
++ i(v.xload.vsnk0) i(v.xload.vsnk1) i(v.xload.vsnk2) i(v.xload.vsnk3)
++ i(v.xload.vsnk4) i(v.xload.vsnk5) i(v.xload.vsnk6) i(v.xload.vsnk7)
++ i(v.xload.vsrc0) i(v.xload.vsrc1) i(v.xload.vsrc2) i(v.xload.vsrc3) margin_ref_n margin_ref_p
 .endc
 .end

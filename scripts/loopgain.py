@@ -24,8 +24,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # name, subcircuit, instance path from the top, device whose gate is broken
 LOOPS = [
     ("core", "wavmir_core", "xdut.xcore", "XMP1"),
-    ("ref_n", "wavmir_sinks", "xdut.xnbank.xsinks", "XMREFB"),
-    ("ref_p", "wavmir_psrc", "xdut.xpsrc", "XMREFB"),
+    ("ref_n", "wavmir_sinks", "xdut.xnbank.xsinks", "XMbottom_ref"),
+    ("ref_p", "wavmir_psrc", "xdut.xpsrc", "XMref_bottom"),
 ]
 
 BENCH = """\

@@ -77,15 +77,24 @@ def function():
         raise measure.MeasureError("core current never fell by 1% on the supply ramp, so the spare is unknown")
     say("core_spare_mv", 1000 * (currents["v(vdd)"] - supply[low[0]]))
 
-    margins = [name for name in vectors if name.startswith("margin_")]
-    for name in sorted(margins):
-        value = measure.window_mean(time, vectors[name], 55e-6, 60e-6)
-        say(f"{name[len('margin_'):]}_margin_mv", 1000 * value)
+    margins = {}
+    for side in ("n", "p"):
+        name = f"margin_ref_{side}"
+        vector = vectors.get(name, vectors.get(f"v({name})"))
+        if vector is None:
+            raise measure.MeasureError(f"{name} was not saved")
+        margins[side] = measure.window_mean(time, vector, 55e-6, 60e-6)
+        say(f"ref_{side}_margin_mv", 1000 * margins[side])
+    say("ref_margin_mv", 1000 * measure.least(margins)[1])
 
 
-def sweep_errors(vectors, pins, reference, top=None):
+def sweep_errors(vectors, pins, reference, bottom=None, top=None):
     sweep = np.real(ngraw.vector(vectors, "v(sweep)"))
-    keep = np.ones(sweep.size, dtype=bool) if top is None else sweep <= top + 1e-6
+    keep = np.ones(sweep.size, dtype=bool)
+    if bottom is not None:
+        keep &= sweep >= bottom - 1e-6
+    if top is not None:
+        keep &= sweep <= top + 1e-6
     if np.count_nonzero(keep) < 2:
         raise measure.MeasureError("fewer than two sweep points lie in the range")
     reference_current = np.real(ngraw.vector(vectors, reference))[keep]
@@ -98,10 +107,14 @@ def sweep_errors(vectors, pins, reference, top=None):
 
 def compliance():
     vectors = load("compliance.raw")
-    sweep, errors = sweep_errors(vectors, [f"i(vsnk{index})" for index in range(8)], REF_N)
-    worst_name, worst_error = measure.worst({name: measure.worst(list(enumerate(error)))[1]
-                                             for name, error in errors.items()})
+    pins = [f"i(vsnk{index})" for index in range(8)]
+    _, errors = sweep_errors(vectors, pins, REF_N, bottom=0.4, top=1.0)
+    _, worst_error = measure.worst({name: measure.worst(list(enumerate(error)))[1]
+                                    for name, error in errors.items()})
     say("sink_error_pct", abs(worst_error))
+
+    # the edge is sought over the whole sweep, which starts below the row's 0.4 V
+    sweep, errors = sweep_errors(vectors, pins, REF_N)
     edges = {name: measure.compliance_edge(sweep, error) for name, error in errors.items()}
     say("sink_edge_v", measure.worst(edges, key=lambda value: value)[1])
     say("core_ua", float(np.mean(np.real(ngraw.vector(vectors, REF_N)))) * 1e6)
@@ -110,7 +123,7 @@ def compliance():
 def source_compliance():
     vectors = load("source_compliance.raw")
     supply = float(np.mean(np.real(ngraw.vector(vectors, "v(vdd)"))))
-    sweep, errors = sweep_errors(vectors, [f"i(vsrc{index})" for index in range(4)], REF_P, supply - 0.4)
+    sweep, errors = sweep_errors(vectors, [f"i(vsrc{index})" for index in range(4)], REF_P, top=supply - 0.4)
     _, worst_error = measure.worst({name: measure.worst(list(enumerate(error)))[1]
                                     for name, error in errors.items()})
     say("source_error_pct", abs(worst_error))
@@ -194,7 +207,7 @@ def enable():
             distance[name] = abs(vectors[name][read])
         elif name.startswith("v(off_p_"):
             distance[name] = abs(supply[read] - vectors[name][read])
-    if len(distance) < 8:
+    if len(distance) < 12:
         raise measure.MeasureError(f"only {len(distance)} gate lines were saved")
     say("off_rail_mv", 1000 * measure.worst(distance)[1])
     say("off_supply_ua", measure.window_mean(time, ngraw.vector(vectors, "i(supply_current)"),

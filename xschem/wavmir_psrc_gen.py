@@ -7,7 +7,7 @@ from pathlib import Path
 OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
 SIZES = dict(bottom_l="1.75u", bottom_w="40u", bottom_ng=4, cascode_l="0.3u", cascode_w="6u", cascode_ng=2, vb_w="0.7u",
          pfollower_w="40u", pfollower_l="0.5u", pfollower_ng=8, nfollower_w="7u", nfollower_l="1u",
-         sink_w="2u", return_w="10u", shift_l="1u", comp_side="36.5u")
+         sink_w="0.3u", sink_l="12u", return_w="10u", shift_l="1u", comp_side="36.5u")
 ports = ["vdd", "vss", "pd_b", "iop_ref", "iop_vb", "vgp_raw", "vgp", "vbp_raw", "vbp",
          "isrc0", "isrc1", "isrc2", "isrc3"]
 body = []
@@ -50,7 +50,7 @@ text(60, -610, "phase-margin runs break the loop at the gate of Mref_bottom")
 # level shift
 nmos("Nfollower", 520, -540, "vdd", "iop_ref", "shift_mid", "vss", SIZES["nfollower_w"], SIZES["nfollower_l"], 1)
 pmos("Mfollower", 720, -540, "shift_return", "shift_mid", "vgp_raw", "vgp_raw", SIZES["pfollower_w"], SIZES["pfollower_l"], SIZES["pfollower_ng"])
-nmos("Nsink", 520, -400, "shift_mid", "shift_return", "vss", "vss", SIZES["sink_w"], SIZES["shift_l"], 1)
+nmos("Nsink", 520, -400, "shift_mid", "pd_b", "vss", "vss", SIZES["sink_w"], SIZES["sink_l"], 1)
 nmos("Nreturn", 720, -400, "shift_return", "shift_return", "vss", "vss", SIZES["return_w"], SIZES["shift_l"], 1)
 pmos("Mshift_bottom", 920, -540, "shift_unit", "vgp_raw", "vdd", "vdd", SIZES["bottom_w"], SIZES["bottom_l"], SIZES["bottom_ng"])
 pmos("Mshift_cascode", 920, -460, "vgp_raw", "vbp_raw", "shift_unit", "vdd", SIZES["cascode_w"], SIZES["cascode_l"], SIZES["cascode_ng"])
