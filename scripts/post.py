@@ -114,10 +114,16 @@ def compliance():
     say("sink_error_pct", abs(worst_error))
 
     # the edge is sought over the whole sweep, which starts below the row's 0.4 V
-    sweep, errors = sweep_errors(vectors, pins, REF_N)
-    edges = {name: measure.compliance_edge(sweep, error) for name, error in errors.items()}
-    say("sink_edge_v", measure.worst(edges, key=lambda value: value)[1])
     say("core_ua", float(np.mean(np.real(ngraw.vector(vectors, REF_N)))) * 1e6)
+    sweep, errors = sweep_errors(vectors, pins, REF_N)
+    try:
+        edges = {name: measure.compliance_edge(sweep, error) for name, error in errors.items()}
+    except measure.MeasureError as error:
+        # printed as nan, so the edge row is left unmeasured while the error row still stands
+        print("sink_edge_v = nan")
+        print(f"no compliance edge: {error}", file=sys.stderr)
+        return
+    say("sink_edge_v", measure.worst(edges, key=lambda value: value)[1])
 
 
 def source_compliance():
@@ -130,7 +136,7 @@ def source_compliance():
     say("core_ua", float(np.mean(np.real(ngraw.vector(vectors, REF_N)))) * 1e6)
 
 
-STEPS = [(50e-6, 100e-6), (150e-6, 200e-6), (250e-6, 300e-6)]
+STEPS = [(50e-6, 100e-6), (150e-6, 200e-6), (250e-6, 300e-6), (350e-6, 400e-6)]
 
 
 def step():

@@ -7,7 +7,7 @@ from pathlib import Path
 OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
 SIZES = dict(bottom_l="1.75u", bottom_w="40u", bottom_ng=4, cascode_l="0.3u", cascode_w="6u", cascode_ng=2, vb_w="0.7u",
          pfollower_w="40u", pfollower_l="0.5u", pfollower_ng=8, nfollower_w="7u", nfollower_l="1u",
-         sink_w="0.3u", sink_l="12u", return_w="10u", shift_l="1u", comp_side="36.5u")
+         sink_w="0.3u", sink_l="30u", return_w="10u", shift_l="1u", comp_side="36.5u")
 ports = ["vdd", "vss", "pd_b", "iop_ref", "iop_vb", "vgp_raw", "vgp", "vbp_raw", "vbp",
          "isrc0", "isrc1", "isrc2", "isrc3"]
 body = []
