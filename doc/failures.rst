@@ -1,0 +1,59 @@
+Design failures
+===============
+
+Each entry is a failure met while the first-cut transistors were designed, with its cause and the fix that now stands in the schematics.
+
+Sink bottoms at VDSAT after fingering
+-------------------------------------
+
+The first bank sizing held the sink bottoms about 50 mV above VDSAT with single wide fingers. Once the cascodes were split into 4 um fingers, the margin fell to almost nothing, because the threshold of this kit rises by about 50 mV between 30 um and 4 um finger width and the narrow VB diode had been profiting from the lower one. The cascodes were fixed at 4 um fingers and the VB diode width was set again by simulation, to 1/8 of a unit cascode (2.5 um against 20 um), which gives 45 to 60 mV of bottom margin over the corners.
+
+NMOS reference loop oscillating
+-------------------------------
+
+With the follower level shift in place the NMOS wide-swing reference loop had a phase margin of -11 to -40 degrees. The follower leaves the reference drain (iref) a high-impedance node with little capacitance, and the gate load on vgn_raw forms a second pole close to the crossover. A 2 pF cap_cmim from iref to vgn_raw (Ccomp, 36 um square) makes iref the dominant pole, which gives 74 to 93 degrees in the stability bench.
+
+PMOS reference cascode in triode at fast_hot
+--------------------------------------------
+
+A plain PMOS wide-swing reference diode left its cascode -24 mV below VDSAT at fast_hot. The plain PMOS follower of the NMOS side does not fit either, because its VSG of 0.44 V at slow_cold would pull iop_ref to about 0.14 V, where the NMOS feed cannot work. The shift is an NMOS follower driving a PMOS follower in its own n-well, so the net shift is the PMOS VSG less the NMOS VGS (0.09 to 0.18 V). The shifted loop then oscillated (-78 degrees), and a 2 pF cap_cmim from iop_ref to vdd was added as its dominant pole.
+
+Self-biased PMOS level shift waking late
+----------------------------------------
+
+In the first macro run the sources settled 23.3 us after en rose at tt, against the specification's 20 us. The sink of the NMOS follower in wavmir_psrc took its gate from the diode that carries the PMOS follower's current, so after power-down each waited for the other and the loop started only from leakage, about 15 us later. The sink now takes its gate from pd_b (0.3/30 um, about 1 uA), so it is on as soon as en is high and off in power-down. Settling after en rises is now 7.6 to 11.7 us.
+
+PMOS reference cascode margin at fast_hot
+-----------------------------------------
+
+With the follower sink at 0.3/12 um its current grew to about 3 uA at tt and more at fast_hot, which raised the NMOS follower's VGS and cut the net level shift, so the PMOS reference cascode had 33 mV above VDSAT at fast_hot in the function bench. The sink was lengthened to 30 um, which restores 75 mV.
+
+Source output capacitance and ripple
+------------------------------------
+
+The first PMOS cascodes (20/1 um) gave 23 fF per source to the VDD-following nets, mostly gate-drain overlap to vbp, and 0.92% source ripple at 20 MHz. Narrow short cascodes (6/0.3 um in two fingers) bring it to about 6 fF and the ripple to 0.15 to 0.39%.
+
+Wide PMOS fingers
+-----------------
+
+A single PMOS finger wider than about 10 um raises VTH in this kit (0.35 V to 0.51 V at 40 um), which spoiled the headroom of the source bottoms. Every PMOS of the source mirror is split into fingers of 10 um or less.
+
+Gate leakage through the PMOS filter resistor
+---------------------------------------------
+
+The eight source bottoms leak 0.34 nA at tt and 0.86 nA at fast_hot into vgp. Through a 500 kohm filter resistor that shifts the sources by -0.25% to -0.5%. The PMOS filters are 245 um of rppd (about 124 kohm) with a 72 um square cap_cmim, which keeps the offset near 0.1 mV.
+
+Feed and VB lines locking each other in the core
+------------------------------------------------
+
+A cascoded sink for the core's PMOS VB line had -122 mV of margin at slow_hot, and together with the cascoded feed of the NMOS VB line it formed a start-up deadlock in which each VB line waited for the other. The vbp sink is a plain NMOS on ngate, so vbp comes up with the core gate line alone.
+
+Core current following VDD
+--------------------------
+
+The first core moved 0.17 to 0.23% per 100 mV, because the K-side cascode was short and the feed of the NMOS VB diode was not cascoded, so the K-side drain still moved about 3 mV per 100 mV. The K-side cascode is 4 um long and the vbn feed is cascoded, which gives 0.10 to 0.15% in the core alone.
+
+Pull-down leakage at fast_hot
+-----------------------------
+
+The bank's pull-down switches drawn 1/1 um leaked 8 nA each at fast_hot, against the plan's 10 nA for every switch together with its share of the error budget. They are 0.5/2 um, which leaks 3.7 nA.
