@@ -57,3 +57,8 @@ Pull-down leakage at fast_hot
 -----------------------------
 
 The bank's pull-down switches drawn 1/1 um leaked 8 nA each at fast_hot, against the plan's 10 nA for every switch together with its share of the error budget. They are 0.5/2 um, which leaks 3.7 nA.
+
+Source step at slow_hot through the iop_ref feed
+------------------------------------------------
+
+The first whole-macro run moved the sources by 1.06% for the step from 1.08 V to 1.18 V at slow_hot, against the specification's 1%. The core runs at 15 uA there, so the PMOS follower of the level shift had a VSG of 0.41 V and held iop_ref at 0.35 V, which put the cascode of the bank's iop_ref feed 109 mV into triode, and the feed then lost 1% of its current at 1.08 V only. A process-independent shift would suit both ends, but the shift is a PMOS VSG less an NMOS VGS, and only the PMOS threshold moves much between ss and ff. Widening the PMOS follower from 40 um to 60 um lowers the shift to 0.22 V at slow_hot and 0.11 V at fast_hot, which brings the step to 0.75% while the PMOS reference cascode keeps 52 mV at fast_hot. An 80 um follower gave 0.60%, but only 36 mV of cascode margin and 63 degrees of phase margin at slow_hot.

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and the review of the plan was repeated later from the plan and the specification alone. Each finding below is a failing case of the plan, with its severity, the fix that the plan and the schematics now carry, and the bench or test that covers it. The figures in the last column come from ``signoff run signoff/wavmir.toml`` on the schematic netlists of commit f82d466, at the four locked corners, unless another run is named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and what it shows now
+   * - DR1
+     - serious
+     - At 0.10 to 0.12 V of overdrive, slow_hot raises every overdrive about 1.7 times, so the sink knee lands near 0.42 V, above the 0.4 V start of the compliance range.
+     - Bottom overdrive about 0.08 V at tt (gm/ID near 15) with 80 um2 unit bottoms, knee target 0.36 V at slow_hot.
+     - sink_compliance at every corner (worst 0.52%, slow_hot). sink_edge_v is printed at every corner (worst 0.354 V, slow_hot).
+   * - DR2
+     - serious
+     - A VB diode just under a quarter width leaves the bottoms at or under VDSAT in moderate inversion.
+     - VB diodes set by simulation with their real feed: NMOS 2.5/4 um against a 20/4 um cascode (1/8), PMOS 0.7/0.3 um against 6/0.3 um (0.117). The ratios are stated in the schematics.
+     - sink_compliance at every corner. The planted fault vb_full_width draws the NMOS VB diode at the cascode's full width and fails sink_compliance.
+   * - DR3
+     - serious
+     - The long-channel NMOS threshold is 0.11 to 0.13 V at fast_hot, so a plain wide-swing reference diode leaves its cascode in triode.
+     - NMOS reference bottom gate through a follower level shift biased by one unit. The PMOS reference got a shift too (NMOS follower into PMOS follower), because its plain margin was -24 mV at fast_hot.
+     - ref_n_margin_mv and ref_p_margin_mv printed at every corner (least 85 mV NMOS and 52 mV PMOS, fast_hot). ref_loop_margin includes both shifts (least 67 deg).
+   * - DR4
+     - serious
+     - Sources behind two filters and reference cascodes on filtered VB lines settle too slowly at slow_cold.
+     - Reference branches and the NMOS feeds take the raw lines, so every output sits behind exactly one filter.
+     - startup_ramp (worst 11.4 us) and enable_settle (worst 11.7 us), both at slow_cold.
+   * - DR5
+     - serious
+     - A cascoded core at its first overdrive needs 1.19 to 1.30 V at slow_hot.
+     - Low-overdrive core (gm/ID near 16, K = 4 as four units), stack spare target 100 mV at both slow corners.
+     - core_spare_mv printed at every corner (least 129 mV, slow_hot). function_corners and supply_step at slow_hot are met.
+   * - DR6
+     - serious
+     - The core current follows VDD through two drains, multiplied by 1/(1 - T).
+     - Cascodes on the PMOS that mirrors into the 1x side and on the K-side NMOS, the latter biased from a ground-referenced NMOS VB diode.
+     - supply_step at every corner (worst 0.75%). core_shift_pct, the core current's own shift, is printed (worst 0.18%).
+   * - DR7
+     - serious
+     - With en low the core ran on and the feeds pushed into held nodes, and an enable bench starting with en low had two DC solutions.
+     - Pull switches on every core gate line. The enable bench starts running, drops en at 40 us, reads the rails and the supply current at 70 us and raises en.
+     - powerdown_rails (worst 2.6 mV), enable_settle and enable_alive. The supply current with en low has a limit of the project's own of 1 uA at every corner (worst 0.89 uA, fast_hot).
+   * - DR8
+     - serious
+     - The core's feeds had no cascode bias, and a stacked two-diode bias does not fit 1.08 V at slow_cold.
+     - A PMOS VB diode inside the core for its own cascodes and the feed cascodes.
+     - function_corners and supply_step at slow_cold are met.
+   * - DR9
+     - medium
+     - Gate leakage of the sink bottoms through a large vgn filter resistor shifts every sink.
+     - NMOS filters 96 um of rppd (about 50 kohm) into a 36 um square cap_cmim. The PMOS filters are held to about 124 kohm for the same reason.
+     - sink_compliance and function_corners at fast_hot are met.
+   * - DR10
+     - medium
+     - The plain iop_vb feed runs 9 to 23% high, which moves vbp.
+     - The PMOS VB diode was sized with a plain NMOS feed in its branch.
+     - source_swing (worst 0.25%) and function_corners on the sources.
+   * - DR11
+     - minor
+     - Read literally, the plan ran the VB diode at a quarter of the unit current.
+     - Each VB diode carries one unit current.
+     - The schematics of wavmir_vbgen and wavmir_psrc, read for this table.
+   * - DR12
+     - minor
+     - The block table and the text disagreed on the iop_vb feed.
+     - The iop_vb feed is a bottom device alone.
+     - The schematic of wavmir_sinks (XMbottom_vbfeed), read for this table.
+   * - DR13
+     - low
+     - A bench of the bank with a fixed 10 uA feed misstates its corner error, and a device probe of the reference current does not survive extraction.
+     - The benches run the whole macro at the corner's own core current and read the reference currents at ammeters in a bench copy of the macro.
+     - tests/test_wiring.py holds benches/wavmir_probed.spice equal to spice/wavmir.spice once its two ammeters are removed.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and what it shows now
+   * - R2.1
+     - serious
+     - In power-down nothing pulls the follower's gate (iref), so the follower conducts from VDD into the vgn_raw pull switch.
+     - A pd-driven pull-down on iref (XMpull_ref) and a pull-up on the PMOS reference drain (Mpull_ref), with the supply current with en low given a limit of 1 uA at every corner.
+     - powerdown_supply at every corner (worst 0.89 uA, fast_hot).
+   * - R2.2
+     - serious
+     - A K-side NMOS cascode biased from a VDD-referenced line moves the core by about 3% per 100 mV.
+     - The K-side cascode takes a ground-referenced NMOS VB diode (XMNNB) with its own cascoded feed and pull-down.
+     - core_shift_pct at every corner (worst 0.18%).
+   * - R2.3
+     - serious
+     - The bank has no VDD for its follower, and the source block no VSS for a level shift.
+     - vdd is a port of wavmir_sinks and wavmir_nbank, vss a port of wavmir_psrc.
+     - The netlists, read for this table.
