@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists test signoff check sim clean
+.PHONY: all setup netlists test signoff check sim plots clean
 
 all: netlists
 
@@ -38,6 +38,10 @@ check: test signoff
 
 sim: setup netlists
 	signoff sim signoff/wavmir.toml function --corner tt
+
+# review plots from the raw files of the last signoff run
+plots: setup
+	$(PYTHON) scripts/plot_waveforms.py doc/startup_enable.png
 
 clean:
 	rm -rf build

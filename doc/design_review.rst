@@ -97,12 +97,12 @@ Second review
      - serious
      - In power-down nothing pulls the follower's gate (iref), so the follower conducts from VDD into the vgn_raw pull switch.
      - A pd-driven pull-down on iref (XMpull_ref) and a pull-up on the PMOS reference drain (Mpull_ref), with the supply current with en low given a limit of 1 uA at every corner.
-     - powerdown_supply at every corner (worst 0.89 uA, fast_hot).
+     - powerdown_supply at every corner (worst 0.89 uA, fast_hot). The case held for the plan: the enable bench on a copy of the project without XMpull_ref gave 11 uA with en low and 122 mV on the gate lines at slow_cold.
    * - R2.2
      - serious
      - A K-side NMOS cascode biased from a VDD-referenced line moves the core by about 3% per 100 mV.
      - The K-side cascode takes a ground-referenced NMOS VB diode (XMNNB) with its own cascoded feed and pull-down.
-     - core_shift_pct at every corner (worst 0.18%).
+     - core_shift_pct at every corner (worst 0.18%). The case held for the plan: the step bench on a copy with the K-side cascode on the core's PMOS VB line gave a core shift of 4.5% at tt and 16.7% at slow_hot.
    * - R2.3
      - serious
      - The bank has no VDD for its follower, and the source block no VSS for a level shift.

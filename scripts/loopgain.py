@@ -34,7 +34,8 @@ BENCH = """\
 .include {root}/benches/wavmir_probed.spice
 .include {root}/benches/loads.spice
 
-vsupply vdd 0 {{vdd}}
+vsupply supply 0 {{vdd}}
+rsupply supply vdd 1
 vload vload 0 {{vdd}}
 venable enable 0 {{vdd}}
 renable enable en 1k

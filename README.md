@@ -53,6 +53,8 @@ The same run prints these measured figures, which no limit of the specification 
 | Core current shift after a 100 mV step (%) | 0.12 | 0.18 |
 | Reference cascode VDS above VDSAT (mV) | 52 (fast_hot, PMOS) | 359 |
 
+doc/startup_enable.png shows the start-up after a 1 us ramp and the enable sequence at slow_cold and fast_hot from the same run. `make plots` draws it again from the raw files of the last signoff run.
+
 The core current follows the constant-gm law, so it grows with temperature and with low resistor corners. The outputs are ratios of it and are held to 20 uA at the typical corner alone.
 
 ## Ports
