@@ -108,3 +108,21 @@ Second review
      - The bank has no VDD for its follower, and the source block no VSS for a level shift.
      - vdd is a port of wavmir_sinks and wavmir_nbank, vss a port of wavmir_psrc.
      - The netlists, read for this table.
+
+Checks left to the project
+--------------------------
+
+A configuration of kind models does not check that the corners are present, that the blocks are transistors, or that a script's figure comes from a simulation. These were checked as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - How it was checked
+   * - Corners
+     - The run decks of the function bench (build/signoff/wavmir/spec/function/CORNER/run.sp) of the run at commit f82d466 were read: they load mos_tt, mos_ss and mos_ff with res_typ, res_wcs and res_bcs, at 27, -40 and 85 C and at 1.2, 1.08 and 1.32 V, as the locked corners state. Every bench prints core_ua beside its figures, and it differs between corners (6.17 uA at slow_cold to 15.15 uA at fast_hot), so the corner models act.
+   * - Transistors
+     - tests/test_netlists.py builds the netlists and holds every element of the four listed cells to the kit's sg13_lv MOS, rppd and cap_cmim, the project's own subcircuits, and wire-load capacitors of 50 fF or less. No instance carries a multiplier, and every unit bottom of the bank is its own instance.
+   * - Script figures
+     - Every post script reads the binary raw file that its deck wrote in the run folder and fails on a missing, truncated or garbled file (tests/test_ngraw.py). The loop-gain command bench runs ngspice itself on $SIGNOFF_NETLIST and $SIGNOFF_HEADER and fails when ngspice reports an error.
