@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and the review of the plan was repeated later from the plan and the specification alone. Each finding below is a failing case of the plan, with its severity, the fix that the plan and the schematics now carry, and the bench or test that covers it. The figures in the last column come from ``signoff run signoff/wavmir.toml`` on the schematic netlists of commit f82d466, at the four locked corners, unless another run is named.
+The findings below come from two readings of the wavmir architecture against the specification, the first before any design work and the second later, from the architecture and the specification alone. Each is a failing case of the architecture, with its severity, the fix that the architecture and the schematics now carry, and the bench or test that covers it. The figures in the last column come from ``signoff run signoff/wavmir.toml`` on the schematic netlists of commit f82d466, at the four locked corners, unless another run is named.
 
 First review
 ------------
@@ -67,12 +67,12 @@ First review
      - source_swing (worst 0.25%) and function_corners on the sources.
    * - DR11
      - minor
-     - Read literally, the plan ran the VB diode at a quarter of the unit current.
+     - Read literally, the architecture ran the VB diode at a quarter of the unit current.
      - Each VB diode carries one unit current.
      - The schematics of wavmir_vbgen and wavmir_psrc, read for this table.
    * - DR12
      - minor
-     - The block table and the text disagreed on the iop_vb feed.
+     - The block table and the text of the architecture disagreed on the iop_vb feed.
      - The iop_vb feed is a bottom device alone.
      - The schematic of wavmir_sinks (XMbottom_vbfeed), read for this table.
    * - DR13
@@ -97,12 +97,12 @@ Second review
      - serious
      - In power-down nothing pulls the follower's gate (iref), so the follower conducts from VDD into the vgn_raw pull switch.
      - A pd-driven pull-down on iref (XMpull_ref) and a pull-up on the PMOS reference drain (Mpull_ref), with the supply current with en low given a limit of 1 uA at every corner.
-     - powerdown_supply at every corner (worst 0.89 uA, fast_hot). The case held for the plan: the enable bench on a copy of the project without XMpull_ref gave 11 uA with en low and 122 mV on the gate lines at slow_cold.
+     - powerdown_supply at every corner (worst 0.89 uA, fast_hot). The case held for the architecture: the enable bench on a copy of the project without XMpull_ref gave 11 uA with en low and 122 mV on the gate lines at slow_cold.
    * - R2.2
      - serious
      - A K-side NMOS cascode biased from a VDD-referenced line moves the core by about 3% per 100 mV.
      - The K-side cascode takes a ground-referenced NMOS VB diode (XMNNB) with its own cascoded feed and pull-down.
-     - core_shift_pct at every corner (worst 0.18%). The case held for the plan: the step bench on a copy with the K-side cascode on the core's PMOS VB line gave a core shift of 4.5% at tt and 16.7% at slow_hot.
+     - core_shift_pct at every corner (worst 0.18%). The case held for the architecture: the step bench on a copy with the K-side cascode on the core's PMOS VB line gave a core shift of 4.5% at tt and 16.7% at slow_hot.
    * - R2.3
      - serious
      - The bank has no VDD for its follower, and the source block no VSS for a level shift.

@@ -56,7 +56,7 @@ The first core moved 0.17 to 0.23% per 100 mV, because the K-side cascode was sh
 Pull-down leakage at fast_hot
 -----------------------------
 
-The bank's pull-down switches drawn 1/1 um leaked 8 nA each at fast_hot, against the plan's 10 nA for every switch together with its share of the error budget. They are 0.5/2 um, which leaks 3.7 nA.
+The bank's pull-down switches drawn 1/1 um leaked 8 nA each at fast_hot, against a budget of 10 nA for each switch at fast_hot. They are 0.5/2 um, which leaks 3.7 nA.
 
 Source step at slow_hot through the iop_ref feed
 ------------------------------------------------

@@ -1,10 +1,8 @@
 """Loop gain of the core and of the two reference loops, by Middlebrook's double injection.
 
-Each loop is broken at one gate inside the cell netlist that signoff prepared
-($SIGNOFF_NETLIST): a series voltage source and a shunt current source are put
-between the gate and the net that drives it, and the whole macro is run on its
-loads at the corner ($SIGNOFF_HEADER). The two AC runs combine into the return
-ratio T = (Tv Ti - 1) / (Tv + Ti + 2), positive for negative feedback.
+The probe goes in at one gate of the cell netlist that signoff prepared, so the
+whole macro runs on its loads at the corner. The two AC runs combine into the
+return ratio T = (Tv Ti - 1) / (Tv + Ti + 2), positive for negative feedback.
 """
 
 import os

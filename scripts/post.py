@@ -1,7 +1,4 @@
-"""Figures of the wavmir benches, read from the raw file that each deck writes.
-
-Usage: python3 scripts/post.py BENCH, in the run folder or with SIGNOFF_DIR set.
-"""
+"""Figures of the wavmir benches, read from the raw file that each deck writes."""
 
 import os
 import sys
