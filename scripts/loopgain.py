@@ -110,6 +110,8 @@ def return_ratio(plots, path):
 
 def phase_margin(frequency, ratio):
     magnitude = np.abs(ratio)
+    if np.real(ratio[0]) <= 0:
+        raise LoopError("the return ratio is not positive at the lowest frequency, so this is no negative-feedback loop")
     if magnitude[0] <= 1:
         raise LoopError("loop gain is under 1 at the lowest frequency, so there is no crossover")
     crossing = np.nonzero(magnitude < 1)[0]

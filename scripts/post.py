@@ -40,13 +40,20 @@ def means(vectors, names, begin, end):
     return {name: measure.window_mean(time, ngraw.vector(vectors, name), begin, end) for name in names}
 
 
+def relative(value, reference):
+    """value against reference, in %."""
+    if reference == 0:
+        raise measure.MeasureError("a reference current is zero, so the circuit is not running")
+    return 100 * (value / reference - 1)
+
+
 def ratio_errors(currents):
     """Error of each output against twice its own reference branch, in %."""
     errors = {}
     for name in SINKS:
-        errors[name] = 100 * (currents[name] / (2 * currents[REF_N]) - 1)
+        errors[name] = relative(currents[name], 2 * currents[REF_N])
     for name in SOURCES:
-        errors[name] = 100 * (currents[name] / (2 * currents[REF_P]) - 1)
+        errors[name] = relative(currents[name], 2 * currents[REF_P])
     return errors
 
 
@@ -144,8 +151,8 @@ def step():
         before = means(vectors, output_names() + [REF_N], edge - 5e-6, edge)
         after = means(vectors, output_names() + [REF_N], end - 5e-6, end)
         for name in output_names():
-            shifts[f"{name} step {index}"] = 100 * (after[name] / before[name] - 1)
-        core_shifts[index] = 100 * (after[REF_N] / before[REF_N] - 1)
+            shifts[f"{name} step {index}"] = relative(after[name], before[name])
+        core_shifts[index] = relative(after[REF_N], before[REF_N])
     say("shift_pct", abs(measure.worst(shifts)[1]))
     say("core_shift_pct", abs(measure.worst(core_shifts)[1]))
     time = ngraw.vector(vectors, "time")
@@ -221,7 +228,7 @@ def enable():
 def mismatch():
     vectors = load("mismatch.raw")
     currents = means(vectors, [SINKS[0], SINKS[7], REF_N], 35e-6, 40e-6)
-    pair = 100 * (currents[SINKS[0]] - currents[SINKS[7]]) / (0.5 * (currents[SINKS[0]] + currents[SINKS[7]]))
+    pair = relative(currents[SINKS[0]], 0.5 * (currents[SINKS[0]] + currents[SINKS[7]])) * 2
     say("sink_pair_pct", pair)
     say("isnk0_ua", currents[SINKS[0]] * 1e6, 6)
     say("core_ua", currents[REF_N] * 1e6, 6)

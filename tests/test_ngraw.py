@@ -6,17 +6,9 @@ import numpy as np
 import pytest
 
 import ngraw
+from rawfile import write_raw
 
 CASES = Path(__file__).resolve().parent / "cases"
-
-
-def write_raw(path, names, rows, plotname="Transient Analysis", flags="real"):
-    header = [f"Title: test", "Date: none", f"Plotname: {plotname}", f"Flags: {flags}",
-              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    header += ["Binary:"]
-    data = "\n".join(header).encode() + b"\n" + np.asarray(rows, dtype="<f8").tobytes()
-    path.write_bytes(data)
 
 
 def test_reads_a_written_file(tmp_path):
