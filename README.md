@@ -92,7 +92,7 @@ make setup check    # pytest, then signoff run on every configuration in signoff
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf schematics and symbols. wavmir_core.sch, wavmir_psrc.sch and wavmir_sinks.sch are written by the scripts beside them, the others are drawn by hand |
+| xschem/ | leaf schematics and symbols. The schematics and symbols of wavmir_core and wavmir_psrc, and the schematic of wavmir_sinks, are written by the scripts beside them (wavmir_core_gen.py, wavmir_psrc_gen.py, wavmir_sinks_gen.py) and say so. The others are drawn by hand |
 | spice/wavmir.spice | the macro, hand-written |
 | benches/ | ngspice decks, the next-stage loads and a copy of the macro with ammeters in the two reference feeds |
 | scripts/ | raw-file reader, measurements, bench post-processing and the loop-gain bench |
