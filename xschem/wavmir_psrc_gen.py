@@ -7,7 +7,7 @@ from pathlib import Path
 OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
 SIZES = dict(bottom_l="1.75u", bottom_w="40u", bottom_ng=4, cascode_l="0.3u", cascode_w="6u", cascode_ng=2, vb_w="0.7u",
          pfollower_w="60u", pfollower_l="0.5u", pfollower_ng=6, nfollower_w="7u", nfollower_l="1u",
-         sink_w="0.3u", sink_l="30u", return_w="10u", shift_l="1u", comp_side="36.5u")
+         sink_w="0.3u", sink_l="30u", return_w="10u", shift_l="1u", comp_side="42u")
 ports = ["vdd", "vss", "pd_b", "iop_ref", "iop_vb", "vgp_raw", "vgp", "vbp_raw", "vbp",
          "isrc0", "isrc1", "isrc2", "isrc3"]
 body = []
@@ -60,7 +60,7 @@ text(1020, -550, "Mfollower at 60 um trades the slow_hot feed headroom against t
 text(520, -350, "Nsink takes its gate from pd_b, not from the follower, so the shift starts as soon as en rises; 0.3/30 um for about 1 uA")
 body.append(f"C {{sg13g2_pr/cap_cmim.sym}} 1300 -480 0 0 {{name=Ccomp model=cap_cmim w={SIZES['comp_side']} l={SIZES['comp_side']} m=1 spiceprefix=X}}")
 label(1300, -510, "iop_ref", True); label(1300, -450, "vdd", True)
-text(1340, -500, "2 pF on the reference drain sets the dominant pole of the reference loop")
+text(1340, -500, "2.6 pF on the reference drain sets the dominant pole of the reference loop, 70 degrees at slow_hot")
 
 # sources
 for k in range(4):
