@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from two readings of the wavmir architecture against the specification, the first before any design work and the second later, from the architecture and the specification alone. Each is a failing case of the architecture, with its severity, the fix that the architecture and the schematics now carry, and the bench or test that covers it. The figures in the last column come from ``signoff run signoff/wavmir.toml`` on the schematic netlists of commit f82d466, at the four locked corners, unless another run is named.
+The findings below come from two readings of the wavmir architecture against the specification, the first before any design work and the second later, from the architecture and the specification alone. Each is a failing case of the architecture, with its severity, the fix that the architecture and the schematics now carry, and the bench or test that covers it. The figures in the last column come from ``signoff run signoff/wavmir.toml`` on the schematic netlists of commit 84acf0e, at the four locked corners, unless another run is named.
 
 First review
 ------------
@@ -29,12 +29,12 @@ First review
      - serious
      - The long-channel NMOS threshold is 0.11 to 0.13 V at fast_hot, so a plain wide-swing reference diode leaves its cascode in triode.
      - NMOS reference bottom gate through a follower level shift biased by one unit. The PMOS reference got a shift too (NMOS follower into PMOS follower), because its plain margin was -24 mV at fast_hot.
-     - ref_n_margin_mv and ref_p_margin_mv printed at every corner (least 85 mV NMOS and 52 mV PMOS, fast_hot). ref_loop_margin includes both shifts (least 67 deg).
+     - ref_n_margin_mv and ref_p_margin_mv printed at every corner (least 85 mV NMOS and 52 mV PMOS, fast_hot). ref_loop_margin includes both shifts (least 72 deg, slow_hot).
    * - DR4
      - serious
      - Sources behind two filters and reference cascodes on filtered VB lines settle too slowly at slow_cold.
      - Reference branches and the NMOS feeds take the raw lines, so every output sits behind exactly one filter.
-     - startup_ramp (worst 11.4 us) and enable_settle (worst 11.7 us), both at slow_cold.
+     - startup_ramp (worst 11.5 us) and enable_settle (worst 11.7 us), both at slow_cold.
    * - DR5
      - serious
      - A cascoded core at its first overdrive needs 1.19 to 1.30 V at slow_hot.
@@ -121,7 +121,7 @@ A configuration of kind models does not check that the corners are present, that
    * - Item
      - How it was checked
    * - Corners
-     - The run decks of the function bench (build/signoff/wavmir/spec/function/CORNER/run.sp) of the run at commit f82d466 were read: they load mos_tt, mos_ss and mos_ff with res_typ, res_wcs and res_bcs, at 27, -40 and 85 C and at 1.2, 1.08 and 1.32 V, as the locked corners state. Every bench prints core_ua beside its figures, and it differs between corners (6.17 uA at slow_cold to 15.15 uA at fast_hot), so the corner models act.
+     - The run decks of the function bench (build/signoff/wavmir/spec/function/CORNER/run.sp) of the run at commit 84acf0e were read: they load mos_tt, mos_ss and mos_ff with res_typ, res_wcs and res_bcs, at 27, -40 and 85 C and at 1.2, 1.08 and 1.32 V, as the locked corners state. Every bench prints core_ua beside its figures, and it differs between corners (6.17 uA at slow_cold to 15.15 uA at fast_hot), so the corner models act.
    * - Transistors
      - tests/test_netlists.py builds the netlists and holds every element of the four listed cells to the kit's sg13_lv MOS, rppd and cap_cmim, the project's own subcircuits, and wire-load capacitors of 50 fF or less. No instance carries a multiplier, and every unit bottom of the bank is its own instance.
    * - Script figures

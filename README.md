@@ -21,7 +21,7 @@ The cascodes are biased wide-swing. Each mirror has a VB diode of the cascodes' 
 
 ## Results
 
-The figures below come from `signoff run signoff/wavmir.toml` on the schematic netlists of commit f82d466, at the four locked corners (tt, slow_cold, slow_hot, fast_hot), with every output on its next-stage load. Each figure is the worst over those corners unless a corner is named. They are schematic figures: nothing is extracted yet.
+The figures below come from `signoff run signoff/wavmir.toml` on the schematic netlists of commit 84acf0e, at the four locked corners (tt, slow_cold, slow_hot, fast_hot), with every output on its next-stage load. Each figure is the worst over those corners unless a corner is named. They are schematic figures: nothing is extracted yet.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -30,14 +30,14 @@ The figures below come from `signoff run signoff/wavmir.toml` on the schematic n
 | Sink error, outputs 0.4 to 1.0 V | at most 1% | 0.52% | slow_hot |
 | Settled output shift after a 100 mV step | at most 1% | 0.75% | slow_hot |
 | Source ripple, 50 mV at 20 MHz on VDD | at most 1% | 0.40% | slow_cold |
-| Settling after a 1 us or 100 us ramp | at most 20 us | 11.4 us | slow_cold |
+| Settling after a 1 us or 100 us ramp | at most 20 us | 11.5 us | slow_cold |
 | Settling after en rises | at most 20 us | 11.7 us | slow_cold |
 | Least output current at the end of a run | at least 10 uA | 12.3 uA | slow_cold |
 | Gate line distance from its off rail, en low | at most 20 mV | 2.6 mV | fast_hot |
 | Supply current with en low | at most 1 uA | 0.89 uA | fast_hot |
 | Sink-to-sink sigma, 50 samples | at most 1% | 0.55% | tt |
 | Quiescent current | at most 140 uA | 104 uA | tt |
-| Reference loop phase margin | at least 60 deg | 67 deg | slow_hot |
+| Reference loop phase margin | at least 60 deg | 72 deg | slow_hot |
 | Core loop gain peak | at most -2 dB | -5.1 dB | slow_hot |
 | Source error, 0.2 V to VDD - 0.4 V (stretch) | at most 1% | 0.25% | fast_hot |
 | Sink output impedance at 10 MHz (stretch) | at least 200 kohm | 259 kohm | slow_hot |
@@ -51,7 +51,7 @@ The same run prints these measured figures, which no limit of the specification 
 | Sink compliance edge (V) | at or below 0.20 (slow_cold) | 0.354 (slow_hot) |
 | Core supply spare below the corner's VDD (mV) | 129 (slow_hot) | 494 (fast_hot) |
 | Core current shift after a 100 mV step (%) | 0.12 | 0.18 |
-| Reference cascode VDS above VDSAT (mV) | 52 (fast_hot, PMOS) | 359 |
+| Reference cascode VDS above VDSAT (mV) | 52 (fast_hot, PMOS) | 457 (slow_cold, NMOS) |
 
 doc/startup_enable.png shows the start-up after a 1 us ramp and the enable sequence at slow_cold and fast_hot from the same run. `make plots` draws it again from the raw files of the last signoff run.
 
