@@ -137,6 +137,8 @@ def run_loop(name, subckt, path, device, folder, header, cells_text):
     plots = ngraw.read(work / "loop.raw")
     operating = plots[0]["vectors"]
     core = float(np.real(ngraw.vector(operating, "i(v.xdut.vion_ref)"))[0])
+    if not core > 1e-6:
+        raise LoopError(f"core current {core * 1e6:.3g} uA on loop {name}: the core is not running")
     frequency, ratio = return_ratio(plots, path)
     return core, frequency, ratio
 

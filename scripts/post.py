@@ -15,6 +15,7 @@ SOURCES = [f"i(v.xload.vsrc{index})" for index in range(4)]
 REF_N = "i(v.xdut.vion_ref)"
 REF_P = "i(v.xdut.viop_ref)"
 NOMINAL = 20e-6
+ALIVE = 1e-6
 
 
 def run_folder():
@@ -38,6 +39,12 @@ def output_names():
 def means(vectors, names, begin, end):
     time = ngraw.vector(vectors, "time")
     return {name: measure.window_mean(time, ngraw.vector(vectors, name), begin, end) for name in names}
+
+
+def alive(core):
+    """Refuse figures of a core that is not running, which would pass a bound from below or above."""
+    if not core > ALIVE:
+        raise measure.MeasureError(f"core current {core * 1e6:.3g} uA: the core is not running")
 
 
 def relative(value, reference):
@@ -237,12 +244,16 @@ def mismatch():
 def quiescent():
     vectors = load("quiescent.raw")
     currents = means(vectors, SOURCES + ["i(supply_current)", REF_N], 35e-6, 40e-6)
+    alive(currents[REF_N])
     delivered = sum(currents[name] for name in SOURCES)
     say("iq_ua", (currents["i(supply_current)"] - delivered) * 1e6)
     say("core_ua", currents[REF_N] * 1e6)
 
 
 def zout():
+    operating = load("zout.raw", "Operating")
+    core = float(np.real(ngraw.vector(operating, REF_N))[0])
+    alive(core)
     vectors = load("zout.raw", "AC")
     frequency = np.real(ngraw.vector(vectors, "frequency"))
     current = ngraw.vector(vectors, "i(vpin)")
@@ -250,8 +261,7 @@ def zout():
     if abs(frequency[index] / 10e6 - 1) > 1e-3:
         raise measure.MeasureError("the AC run has no point at 10 MHz")
     say("sink_zout_kohm", 1 / abs(current[index]) / 1e3)
-    operating = load("zout.raw", "Operating")
-    say("core_ua", float(np.real(ngraw.vector(operating, REF_N))[0]) * 1e6)
+    say("core_ua", core * 1e6)
 
 
 BENCHES = {function.__name__: function for function in

@@ -104,3 +104,20 @@ def test_main_reports_failure_with_exit_code(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", "quiescent"]) == 1
     assert post.main(["post.py", "nobench"]) == 2
+
+
+def test_quiescent_of_a_dead_core_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 40e-6, 401)
+    names = ["time", "i(supply_current)", post.REF_N] + post.SOURCES
+    write_raw(tmp_path / "quiescent.raw", names, [[moment, 1e-9, 0.0, 0.0, 0.0, 0.0, 0.0] for moment in time])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="not running"):
+        post.quiescent()
+
+
+def test_quiescent_subtracts_the_delivered_sources(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 40e-6, 401)
+    names = ["time", "i(supply_current)", post.REF_N] + post.SOURCES
+    write_raw(tmp_path / "quiescent.raw", names, [[moment, 184e-6, 10e-6] + [20e-6] * 4 for moment in time])
+    found = run("quiescent", tmp_path, monkeypatch, capsys)
+    assert found["iq_ua"] == pytest.approx(104)
