@@ -18,16 +18,23 @@ save v(vdd) i(v.xdut.vion_ref) i(v.xdut.viop_ref)
 + i(v.xload.vsnk0) i(v.xload.vsnk1) i(v.xload.vsnk2) i(v.xload.vsnk3)
 + i(v.xload.vsnk4) i(v.xload.vsnk5) i(v.xload.vsnk6) i(v.xload.vsnk7)
 + i(v.xload.vsrc0) i(v.xload.vsrc1) i(v.xload.vsrc2) i(v.xload.vsrc3)
-+ v(xdut.ion_ref) v(xdut.xnbank.xsinks.mid_ref) @n.xdut.xnbank.xsinks.xmcascode_ref.nsg13_lv_nmos[vdss]
-+ v(xdut.xpsrc.ref_mid) v(xdut.iop_ref_diode) @n.xdut.xpsrc.xmref_cascode.nsg13_lv_pmos[vdss]
++ @n.xdut.xrep_ref_n.nsg13_lv_nmos[vds] @n.xdut.xrep_ref_n.nsg13_lv_nmos[vdss] @n.xdut.xrep_feed.nsg13_lv_nmos[vds] @n.xdut.xrep_feed.nsg13_lv_nmos[vdss] @n.xdut.xrep_ref_p.nsg13_lv_pmos[vds] @n.xdut.xrep_ref_p.nsg13_lv_pmos[vdss] @n.xdut.xrep_core_ref.nsg13_lv_pmos[vds] @n.xdut.xrep_core_ref.nsg13_lv_pmos[vdss]
++ @n.xdut.xrep_core_vb.nsg13_lv_pmos[vds] @n.xdut.xrep_core_vb.nsg13_lv_pmos[vdss] @n.xdut.xrep_core_vbn.nsg13_lv_pmos[vds] @n.xdut.xrep_core_vbn.nsg13_lv_pmos[vdss] @n.xdut.xrep_shift_n.nsg13_lv_nmos[vds] @n.xdut.xrep_shift_n.nsg13_lv_nmos[vdss] @n.xdut.xrep_shift_sink.nsg13_lv_nmos[vds] @n.xdut.xrep_shift_sink.nsg13_lv_nmos[vdss] @n.xdut.xrep_shift_bias.nsg13_lv_pmos[vds] @n.xdut.xrep_shift_bias.nsg13_lv_pmos[vdss]
 tran 20n 160u 0 100n
 
-* reference cascodes: drain-source voltage above the model's saturation voltage
-let margin_ref_n = v(xdut.ion_ref) - v(xdut.xnbank.xsinks.mid_ref) - @n.xdut.xnbank.xsinks.xmcascode_ref.nsg13_lv_nmos[vdss]
-let margin_ref_p = v(xdut.xpsrc.ref_mid) - v(xdut.iop_ref_diode) - @n.xdut.xpsrc.xmref_cascode.nsg13_lv_pmos[vdss]
+* drain-source voltage above the model's saturation voltage
+let margin_ref_n = @n.xdut.xrep_ref_n.nsg13_lv_nmos[vds] - @n.xdut.xrep_ref_n.nsg13_lv_nmos[vdss]
+let margin_feed = @n.xdut.xrep_feed.nsg13_lv_nmos[vds] - @n.xdut.xrep_feed.nsg13_lv_nmos[vdss]
+let margin_ref_p = @n.xdut.xrep_ref_p.nsg13_lv_pmos[vds] - @n.xdut.xrep_ref_p.nsg13_lv_pmos[vdss]
+let margin_core_ref = @n.xdut.xrep_core_ref.nsg13_lv_pmos[vds] - @n.xdut.xrep_core_ref.nsg13_lv_pmos[vdss]
+let margin_core_vb = @n.xdut.xrep_core_vb.nsg13_lv_pmos[vds] - @n.xdut.xrep_core_vb.nsg13_lv_pmos[vdss]
+let margin_core_vbn = @n.xdut.xrep_core_vbn.nsg13_lv_pmos[vds] - @n.xdut.xrep_core_vbn.nsg13_lv_pmos[vdss]
+let margin_shift_n = @n.xdut.xrep_shift_n.nsg13_lv_nmos[vds] - @n.xdut.xrep_shift_n.nsg13_lv_nmos[vdss]
+let margin_shift_sink = @n.xdut.xrep_shift_sink.nsg13_lv_nmos[vds] - @n.xdut.xrep_shift_sink.nsg13_lv_nmos[vdss]
+let margin_shift_bias = @n.xdut.xrep_shift_bias.nsg13_lv_pmos[vds] - @n.xdut.xrep_shift_bias.nsg13_lv_pmos[vdss]
 write function.raw time v(vdd) i(v.xdut.vion_ref) i(v.xdut.viop_ref)
 + i(v.xload.vsnk0) i(v.xload.vsnk1) i(v.xload.vsnk2) i(v.xload.vsnk3)
 + i(v.xload.vsnk4) i(v.xload.vsnk5) i(v.xload.vsnk6) i(v.xload.vsnk7)
-+ i(v.xload.vsrc0) i(v.xload.vsrc1) i(v.xload.vsrc2) i(v.xload.vsrc3) margin_ref_n margin_ref_p
++ i(v.xload.vsrc0) i(v.xload.vsrc1) i(v.xload.vsrc2) i(v.xload.vsrc3) margin_ref_n margin_feed margin_ref_p margin_core_ref margin_core_vb margin_core_vbn margin_shift_n margin_shift_sink margin_shift_bias
 .endc
 .end

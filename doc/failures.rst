@@ -62,3 +62,33 @@ Source step at slow_hot through the iop_ref feed
 ------------------------------------------------
 
 The first whole-macro run moved the sources by 1.06% for the step from 1.08 V to 1.18 V at slow_hot, against the specification's 1%. The core runs at 15 uA there, so the PMOS follower of the level shift had a VSG of 0.41 V and held iop_ref at 0.35 V, which put the cascode of the bank's iop_ref feed 109 mV into triode, and the feed then lost 1% of its current at 1.08 V only. A process-independent shift would suit both ends, but the shift is a PMOS VSG less an NMOS VGS, and only the PMOS threshold moves much between ss and ff. Widening the PMOS follower from 40 um to 60 um lowers the shift to 0.22 V at slow_hot and 0.11 V at fast_hot, which brings the step to 0.75% while the PMOS reference cascode keeps 52 mV at fast_hot. An 80 um follower gave 0.60%, but only 36 mV of cascode margin and 63 degrees of phase margin at slow_hot.
+
+Level shift moving the wrong way between process corners
+---------------------------------------------------------
+
+The PMOS reference took its bottom gate through an NMOS follower and a PMOS follower, so vgp_raw sat a PMOS VSG less an NMOS VGS above iop_ref. That shift was 0.223 V at slow_hot and 0.157 V at ff, 85 C, 1.08 V in an operating-point dump of the design at commit 245d254, because the PMOS threshold falls more than the NMOS one from ss to ff. The iop_ref feed needs a small shift where the PMOS threshold is high, and the reference cascode a large one where it is low, so no width of either follower served both, and the feed cascode sat 86 mV below VDSAT at slow_hot. The shift is now an NMOS follower and an NMOS diode on one source node (Nfollower, Nshift), whose difference no process corner moves, with the reference and feed cascodes widened to give the window room (see the design review, L1).
+
+Positive loop in the first NMOS shift
+-------------------------------------
+
+The first NMOS shift biased its sink from a PMOS unit on vgp_raw. A rise of vgp_raw then cut the sink, which raised shift_low and vgp_raw further, and the stability bench found the return ratio of the PMOS reference loop negative at its lowest frequency at tt. The sink is now biased from a copy of the PMOS VB diode (Mshift_bias on vbp_raw), which does not follow vgp_raw, and the loop shows 81 to 85 degrees.
+
+Shift that did not start
+------------------------
+
+With a 0.15/30 um kicker on shift_low, the source mirror was still off 40 us after power-up at fs, 85 C, 1.08 V: vgp_raw had to discharge the 124 kohm filter resistor, and the kicker's 0.5 uA could not pull it down against that. A 0.3/30 um kicker, about 1 to 2 uA, starts it at every crossing run.
+
+Supply current with en low from the wide devices
+------------------------------------------------
+
+The new sink of the PMOS level shift (30/4 um) and the core's vbp sink each leaked 0.26 to 0.39 uA at fast_hot with their drains pulled to VDD, which brought the supply current with en low to 1.48 uA against the limit of 1 uA. Each now has a minimum-length switch in its source, open with en low (Nsink_off, MNPBOFF), and the figure is back to 0.84 uA.
+
+Core supply sensitivity without the K-side cascode
+--------------------------------------------------
+
+Removing the K-side PMOS cascode of the core, which sat 17 mV below VDSAT at fast_hot, doubled the core's own step figure at tt from 0.14% to 0.32%. The cascode stays, four units wide on a gate line one more resistor drop above the feed cascodes' (R3), which puts it 11 to 16 mV above VDSAT at fast_hot and the step figure at 0.19%.
+
+Sink mismatch at slow_cold
+--------------------------
+
+The sink pair sigma at slow_cold read 0.80% in the 50 fixed samples of the row, but 200 samples of the design at commit 245d254 gave 0.94%, so the 50-sample figure sat close to the limit by luck of the draw. The bottoms were raised from 20/4 um to 25/5 um, the same overdrive at 1.56 times the area, and 200 samples now give 0.78%.

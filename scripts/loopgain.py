@@ -19,17 +19,20 @@ import ngraw  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# name, subcircuit, instance path from the top, device whose gate is broken
+# name, then the places where the loop may be broken: subcircuit, instance path from the top,
+# gate net and drain net of the device whose gate is moved onto the probe. The drawn bank
+# comes back from extraction flat and one device per finger, so it is found by its nets.
 LOOPS = [
-    ("core", "wavmir_core", "xdut.xcore", "XMP1"),
-    ("ref_n", "wavmir_sinks", "xdut.xnbank.xsinks", "XMbottom_ref"),
-    ("ref_p", "wavmir_psrc", "xdut.xpsrc", "XMref_bottom"),
+    ("core", [("wavmir_core", "xdut.xcore", "pgate", "p1")]),
+    ("ref_n", [("wavmir_sinks", "xdut.xnbank.xsinks", "vgn_raw", "mid_ref"),
+               ("wavmir_nbank", "xdut.xnbank", "vgn_raw", "xsinks_mid_ref")]),
+    ("ref_p", [("wavmir_psrc", "xdut.xpsrc", "vgp_raw", "ref_mid")]),
 ]
 
 BENCH = """\
 .include {header}
 .include {cells}
-.include {root}/benches/wavmir_probed.spice
+.include {probed}
 .include {root}/benches/loads.spice
 
 vsupply supply 0 {{vdd}}
@@ -63,12 +66,26 @@ class LoopError(Exception):
     pass
 
 
-def broken_netlist(text, subckt, device):
-    """The cell netlist with device's gate moved to loop_b, fed from its net through the probe."""
+def logical_lines(text):
+    """Lines of a netlist with continuation lines joined, each with the index of its first line."""
+    joined = []
+    for index, line in enumerate(text.split("\n")):
+        if line.startswith("+") and joined:
+            joined[-1][1] += " " + line[1:]
+        else:
+            joined.append([index, line])
+    return joined
+
+
+def broken_netlist(text, subckt, gate, drain):
+    """The netlist with the gate of every MOS in subckt on (gate, drain) moved to loop_b, fed from gate through the probe.
+
+    A drain is matched on either channel terminal, because extraction may swap drain and source.
+    """
     lines = text.split("\n")
     inside = False
-    found = None
-    for index, line in enumerate(lines):
+    found = []
+    for index, line in logical_lines(text):
         words = line.split()
         if not words:
             continue
@@ -76,22 +93,31 @@ def broken_netlist(text, subckt, device):
             inside = words[1].lower() == subckt
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0].lower() == device.lower():
-            if found is not None:
-                raise LoopError(f"{device} stands twice in {subckt}")
-            found = index
-    if found is None:
-        raise LoopError(f"{subckt} has no device {device}")
-    words = lines[found].split()
-    net = words[2]
-    words[2] = "loop_b"
-    lines[found] = " ".join(words)
-    probe = [f"vloop loop_b loop_a dc 0 ac {{1-loop_current}}",
-             f"iloop 0 loop_b dc 0 ac {{loop_current}}",
-             f"vloop_join loop_a {net} 0"]
+        elif inside and words[0][0].lower() == "x" and len(words) > 5 and "mos" in words[5].lower():
+            if words[2] == gate and drain in (words[1], words[3]):
+                if lines[index].split()[2] != gate:
+                    raise LoopError(f"the gate of {words[0]} in {subckt} is on a continuation line")
+                found.append(index)
+    if not found:
+        raise LoopError(f"{subckt} has no device with gate {gate} on {drain}")
+    for index in found:
+        words = lines[index].split()
+        words[2] = "loop_b"
+        lines[index] = " ".join(words)
+    probe = ["vloop loop_b loop_a dc 0 ac {1-loop_current}",
+             "iloop 0 loop_b dc 0 ac {loop_current}",
+             f"vloop_join loop_a {gate} 0"]
     # the zero-volt join gives the driving side a local name whether or not the net is a port
-    lines[found + 1:found + 1] = probe
+    lines[found[-1] + 1:found[-1] + 1] = probe
     return "\n".join(lines)
+
+
+def broken_anywhere(text, places):
+    """The first place of places that the netlist holds, broken, and its instance path."""
+    for subckt, path, gate, drain in places:
+        if re.search(rf"(?im)^\.subckt\s+{subckt}\s", text):
+            return broken_netlist(text, subckt, gate, drain), path
+    raise LoopError(f"the netlist holds none of {', '.join(place[0] for place in places)}")
 
 
 def return_ratio(plots, path):
@@ -124,11 +150,18 @@ def phase_margin(frequency, ratio):
     return 180 + np.degrees(at_crossing), frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share
 
 
-def run_loop(name, subckt, path, device, folder, header, cells_text):
+def run_loop(name, places, folder, header, cells_text):
     work = folder / f"loop_{name}"
     work.mkdir(parents=True, exist_ok=True)
-    (work / "cells.spice").write_text(broken_netlist(cells_text, subckt, device))
-    deck = f"* loop gain {name}\n" + BENCH.format(header=header, cells=work / "cells.spice", root=ROOT, path=path)
+    broken, path = broken_anywhere(cells_text, places)
+    (work / "cells.spice").write_text(broken)
+    # the replicas name inner nets of the bank, which this deck, made outside signoff, cannot
+    # follow into an extracted bank, and the loops need none of them
+    probed = [line for line in (ROOT / "benches/wavmir_probed.spice").read_text().split("\n")
+              if not line.startswith(("brep_", "xrep_"))]
+    (work / "probed.spice").write_text("\n".join(probed))
+    deck = f"* loop gain {name}\n" + BENCH.format(header=header, cells=work / "cells.spice", root=ROOT,
+                                                  probed=work / "probed.spice", path=path)
     (work / "loop.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=work, capture_output=True, text=True, timeout=600)
     (work / "loop.log").write_text(done.stdout + done.stderr)
@@ -148,8 +181,8 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     cells_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     results = {}
-    for name, subckt, path, device in LOOPS:
-        results[name] = run_loop(name, subckt, path, device, folder, header, cells_text)
+    for name, places in LOOPS:
+        results[name] = run_loop(name, places, folder, header, cells_text)
     core, frequency, ratio = results["core"]
     print(f"core_loop_db = {20 * np.log10(np.max(np.abs(ratio))):.4g}")
     margins = {}

@@ -17,6 +17,9 @@ REF_P = "i(v.xdut.viop_ref)"
 NOMINAL = 20e-6
 ALIVE = 1e-6
 
+# replica devices of benches/replicas.spice
+MARGINS = ["ref_n", "feed", "ref_p", "core_ref", "core_vb", "core_vbn", "shift_n", "shift_sink", "shift_bias"]
+
 
 def run_folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -89,14 +92,13 @@ def function():
     say("core_spare_mv", 1000 * (currents["v(vdd)"] - supply[low[0]]))
 
     margins = {}
-    for side in ("n", "p"):
-        name = f"margin_ref_{side}"
-        vector = vectors.get(name, vectors.get(f"v({name})"))
+    for name in MARGINS:
+        vector = vectors.get(f"margin_{name}", vectors.get(f"v(margin_{name})"))
         if vector is None:
-            raise measure.MeasureError(f"{name} was not saved")
-        margins[side] = measure.window_mean(time, vector, 55e-6, 60e-6)
-        say(f"ref_{side}_margin_mv", 1000 * margins[side])
-    say("ref_margin_mv", 1000 * measure.least(margins)[1])
+            raise measure.MeasureError(f"margin_{name} was not saved")
+        margins[name] = measure.window_mean(time, vector, 55e-6, 60e-6)
+        say(f"{name}_margin_mv", 1000 * margins[name])
+    say("ref_margin_mv", 1000 * measure.least({name: margins[name] for name in ("ref_n", "ref_p")})[1])
 
 
 def sweep_errors(vectors, pins, reference, bottom=None, top=None):
@@ -166,26 +168,28 @@ def step():
     say("core_ua", measure.window_mean(time, ngraw.vector(vectors, REF_N), 45e-6, 50e-6) * 1e6)
 
 
-RIPPLE_START = 40e-6
+RIPPLE_START = 25e-6
 RIPPLE_FREQUENCY = 20e6
-RIPPLE_CYCLES = 60
+# five time constants of the pmos gate filter at slow_cold (1.7 us in an ac run of the filter on its gates)
+RIPPLE_SETTLE = 9e-6
+RIPPLE_END = 40e-6
 
 
 def ripple():
+    """Peak source current against its settled value before the ripple, so a rectified shift counts."""
     vectors = load("ripple.raw")
     time = ngraw.vector(vectors, "time")
-    end = RIPPLE_START + RIPPLE_CYCLES / RIPPLE_FREQUENCY
-    begin = end - 10 / RIPPLE_FREQUENCY
-    window = (time >= begin) & (time <= end)
-    if np.count_nonzero(window) < 200:
-        raise measure.MeasureError("too few points in the last ten ripple cycles")
+    begin = RIPPLE_START + RIPPLE_SETTLE
+    window = (time >= begin) & (time <= RIPPLE_END)
+    if np.count_nonzero(window) < 15 * (RIPPLE_END - begin) * RIPPLE_FREQUENCY:
+        raise measure.MeasureError("too few points in the ripple window")
     ripples = {}
     for name in SOURCES:
         current = ngraw.vector(vectors, name)
-        mean = measure.window_mean(time, current, begin, end)
-        ripples[name] = 100 * np.max(np.abs(current[window] - mean)) / mean
+        settled = measure.window_mean(time, current, RIPPLE_START - 5e-6, RIPPLE_START)
+        ripples[name] = 100 * np.max(np.abs(current[window] - settled)) / settled
     say("source_ripple_pct", measure.worst(ripples)[1])
-    say("core_ua", measure.window_mean(time, ngraw.vector(vectors, REF_N), begin, end) * 1e6)
+    say("core_ua", measure.window_mean(time, ngraw.vector(vectors, REF_N), begin, RIPPLE_END) * 1e6)
 
 
 def settle_and_least(vectors, start):
@@ -254,13 +258,18 @@ def zout():
     operating = load("zout.raw", "Operating")
     core = float(np.real(ngraw.vector(operating, REF_N))[0])
     alive(core)
-    vectors = load("zout.raw", "AC")
-    frequency = np.real(ngraw.vector(vectors, "frequency"))
-    current = ngraw.vector(vectors, "i(vpin)")
-    index = int(np.argmin(np.abs(frequency - 10e6)))
-    if abs(frequency[index] / 10e6 - 1) > 1e-3:
-        raise measure.MeasureError("the AC run has no point at 10 MHz")
-    say("sink_zout_kohm", 1 / abs(current[index]) / 1e3)
+    plots = [plot["vectors"] for plot in ngraw.read(run_folder() / "zout.raw") if plot["name"].lower().startswith("ac")]
+    if len(plots) != 8:
+        raise measure.MeasureError(f"expected one ac run for each of the 8 sinks, found {len(plots)}")
+    impedances = {}
+    for index, vectors in enumerate(plots):
+        frequency = np.real(ngraw.vector(vectors, "frequency"))
+        point = int(np.argmin(np.abs(frequency - 10e6)))
+        if abs(frequency[point] / 10e6 - 1) > 1e-3:
+            raise measure.MeasureError("an ac run has no point at 10 MHz")
+        impedances[f"isnk{index}"] = 1 / abs(ngraw.vector(vectors, f"i(vpin{index})")[point]) / 1e3
+        say(f"isnk{index}_zout_kohm", impedances[f"isnk{index}"])
+    say("sink_zout_kohm", measure.least(impedances)[1])
     say("core_ua", core * 1e6)
 
 

@@ -75,9 +75,16 @@ XMPK pk pgate vdd vdd sg13_lv_pmos w=64u l=2u ng=8 m=1
 XMP1 a b vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
 .ends"""
 
+EXTRACTED = """.subckt wavmir_nbank vdd vss vgn_raw ion_ref
+X0 xsinks_mid_ref vgn_raw vss vss sg13_lv_nmos w=12.5u l=5u
+X1 ion_ref vbn_feed xsinks_mid_ref vss sg13_lv_nmos w=4u l=4u
+X2 vss vgn_raw xsinks_mid_ref vss sg13_lv_nmos w=12.5u l=5u
+X3 vgn_raw vgn_raw vss vss sg13_lv_nmos w=12.5u l=5u
+.ends"""
+
 
 def test_broken_netlist_moves_one_gate_onto_the_probe():
-    text = loopgain.broken_netlist(NETLIST, "wavmir_core", "XMP1")
+    text = loopgain.broken_netlist(NETLIST, "wavmir_core", "pgate", "p1")
     lines = text.split("\n")
     assert lines[1].split()[2] == "loop_b"
     assert "vloop loop_b loop_a dc 0 ac {1-loop_current}" in lines
@@ -86,6 +93,25 @@ def test_broken_netlist_moves_one_gate_onto_the_probe():
     assert "XMP1 a b vdd" in text.split(".subckt wavmir_psrc")[1]
 
 
+def test_broken_netlist_takes_every_finger_whichever_way_extraction_turned_it():
+    text = loopgain.broken_netlist(EXTRACTED, "wavmir_nbank", "vgn_raw", "xsinks_mid_ref")
+    gates = {line.split()[0]: line.split()[2] for line in text.split("\n") if line.startswith("X")}
+    assert gates == {"X0": "loop_b", "X1": "vbn_feed", "X2": "loop_b", "X3": "vgn_raw"}
+
+
+def test_broken_anywhere_falls_back_to_the_extracted_bank():
+    places = [("wavmir_sinks", "xdut.xnbank.xsinks", "vgn_raw", "mid_ref"),
+              ("wavmir_nbank", "xdut.xnbank", "vgn_raw", "xsinks_mid_ref")]
+    text, path = loopgain.broken_anywhere(EXTRACTED, places)
+    assert path == "xdut.xnbank"
+    assert "vloop_join loop_a vgn_raw 0" in text
+
+
 def test_broken_netlist_refuses_a_missing_device():
     with pytest.raises(loopgain.LoopError):
-        loopgain.broken_netlist(NETLIST, "wavmir_core", "XMREF")
+        loopgain.broken_netlist(NETLIST, "wavmir_core", "pgate", "pref")
+
+
+def test_broken_anywhere_refuses_a_netlist_without_the_cell():
+    with pytest.raises(loopgain.LoopError):
+        loopgain.broken_anywhere(NETLIST, [("wavmir_sinks", "xdut.xnbank.xsinks", "vgn_raw", "mid_ref")])

@@ -121,3 +121,90 @@ def test_quiescent_subtracts_the_delivered_sources(tmp_path, monkeypatch, capsys
     write_raw(tmp_path / "quiescent.raw", names, [[moment, 184e-6, 10e-6] + [20e-6] * 4 for moment in time])
     found = run("quiescent", tmp_path, monkeypatch, capsys)
     assert found["iq_ua"] == pytest.approx(104)
+
+
+def ripple_raw(folder, amplitude, shift, end=None):
+    """Sources ripple by amplitude and settle to a shifted mean after the onset; source 2 ripples twice as much."""
+    end = post.RIPPLE_END if end is None else end
+    time = np.arange(0, end + 0.5e-9, 1e-9)
+    names = ["time", "v(vdd)", post.REF_N] + post.SOURCES
+    rippled = time >= post.RIPPLE_START
+    wave = np.where(rippled, np.sin(2 * np.pi * post.RIPPLE_FREQUENCY * (time - post.RIPPLE_START)), 0.0)
+    drift = np.where(rippled, 1 - np.exp(-(time - post.RIPPLE_START) / 1.7e-6), 0.0)
+    columns = [time, np.full(time.size, 1.2), np.full(time.size, 10e-6)]
+    for index in range(4):
+        scale = 2 if index == 2 else 1
+        columns.append(20e-6 * (1 + shift * drift + scale * amplitude * wave))
+    write_raw(folder / "ripple.raw", names, np.column_stack(columns))
+
+
+def test_ripple_counts_the_rectified_shift_against_the_settled_current(tmp_path, monkeypatch, capsys):
+    ripple_raw(tmp_path, 0.002, -0.003)
+    found = run("ripple", tmp_path, monkeypatch, capsys)
+    assert found["source_ripple_pct"] == pytest.approx(100 * (0.003 + 2 * 0.002), rel=2e-2)
+
+
+def test_ripple_run_that_stops_early_fails(tmp_path, monkeypatch):
+    ripple_raw(tmp_path, 0.002, 0.0, end=post.RIPPLE_END - 3e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        post.ripple()
+
+
+def function_raw(folder, margins):
+    time = np.linspace(0, 160e-6, 1601)
+    supply = np.where(time < 60e-6, 1.2, 1.2 - 0.7 * (time - 60e-6) / 100e-6)
+    core = np.where(supply > 1.0, 10e-6, 10e-6 * supply / 1.0)
+    names = ["time", "v(vdd)", post.REF_N, post.REF_P] + post.output_names() + [f"margin_{name}" for name in margins]
+    rows = np.column_stack([time, supply, core, core] + [2 * core] * 12 + [np.full(time.size, value) for value in margins.values()])
+    write_raw(folder / "function.raw", names, rows)
+
+
+def test_function_prints_every_replica_margin_and_the_least_reference(tmp_path, monkeypatch, capsys):
+    margins = {name: 0.1 + 0.01 * index for index, name in enumerate(post.MARGINS)}
+    margins["ref_p"] = 0.055
+    function_raw(tmp_path, margins)
+    found = run("function", tmp_path, monkeypatch, capsys)
+    for name, value in margins.items():
+        assert found[f"{name}_margin_mv"] == pytest.approx(1000 * value)
+    assert found["ref_margin_mv"] == pytest.approx(55)
+    assert found["core_spare_mv"] == pytest.approx(210, abs=2)
+
+
+def test_function_without_a_replica_fails(tmp_path, monkeypatch):
+    margins = {name: 0.1 for name in post.MARGINS[1:]}
+    function_raw(tmp_path, margins)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="margin_ref_n"):
+        post.function()
+
+
+def zout_raw(folder, impedances, runs=8):
+    frequency = np.logspace(6, 8, 21)
+    pins = [f"i(vpin{index})" for index in range(8)]
+    write_raw(folder / "zout.raw", pins + [post.REF_N], [[0.0] * 8 + [10e-6]], plotname="Operating Point")
+    for index in range(runs):
+        rows = []
+        for point in frequency:
+            row = [point, 0.0]
+            for pin in range(8):
+                row += [1 / impedances[index], 0.0] if pin == index else [0.0, 0.0]
+            row += [0.0, 0.0]
+            rows.append(row)
+        write_raw(folder / "zout.raw", ["frequency"] + pins + [post.REF_N], rows,
+                  plotname="AC Analysis", flags="complex", append=True)
+
+
+def test_zout_takes_the_least_sink(tmp_path, monkeypatch, capsys):
+    impedances = [300e3, 280e3, 260e3, 150e3, 290e3, 310e3, 270e3, 250e3]
+    zout_raw(tmp_path, impedances)
+    found = run("zout", tmp_path, monkeypatch, capsys)
+    assert found["sink_zout_kohm"] == pytest.approx(150)
+    assert found["isnk5_zout_kohm"] == pytest.approx(310)
+
+
+def test_zout_with_a_missing_run_fails(tmp_path, monkeypatch):
+    zout_raw(tmp_path, [300e3] * 8, runs=7)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="8 sinks"):
+        post.zout()

@@ -26,8 +26,13 @@ def subckt_lines(path, name):
     raise AssertionError(f"{path} has no complete .subckt {name}")
 
 
+def replica(words):
+    return words[0].startswith(("brep_", "xrep_"))
+
+
 def merged(body):
-    """Instances with every zero-volt ammeter removed and its two nets joined."""
+    """Instances with every zero-volt ammeter and every replica removed, each ammeter's two nets joined."""
+    body = [words for words in body if not replica(words)]
     alias = {}
     for words in body:
         if words[0].startswith("v") and len(words) == 4 and words[3] in ("0", "dc0"):
@@ -60,3 +65,17 @@ def test_a_changed_filter_is_seen(tmp_path):
     _, macro = subckt_lines(ROOT / "spice/wavmir.spice", "wavmir")
     _, probed = subckt_lines(changed, "wavmir_probed")
     assert merged(probed) != merged(macro)
+
+
+def test_replicas_only_sense_the_macro():
+    _, probed = subckt_lines(ROOT / "benches/wavmir_probed.spice", "wavmir_probed")
+    replicas = [words for words in probed if replica(words)]
+    assert len([words for words in replicas if words[0].startswith("xrep_")]) == 9
+    sensed = set()
+    for words in replicas:
+        if words[0].startswith("brep_"):
+            assert words[2] == "0" and words[3].startswith("v=v(")
+            sensed.add(words[1])
+    for words in replicas:
+        if words[0].startswith("xrep_"):
+            assert all(node in sensed or node in ("0", "vdd") for node in words[1:5]), " ".join(words)

@@ -11,17 +11,17 @@ N, P = 'sg13g2_pr/sg13_lv_nmos.sym', 'sg13g2_pr/sg13_lv_pmos.sym'
 # name, symbol, (d, g, s, b), w, l, ng, note, column, row
 DEVICES = [
     # pmos mirror and feeds
-    ('MPK', P, ('pk', 'pgate', 'vdd', 'vdd'), '64u', '2u', 8, 'k-side diode bottom, gm/id near 17, gate from its cascode drain', 1, 0),
-    ('MP1', P, ('p1', 'pgate', 'vdd', 'vdd'), '64u', '2u', 8, 'mirror into the 1x side, same vds as mpk', 2, 0),
+    ('MPK', P, ('pk', 'pgate', 'vdd', 'vdd'), '64u', '2u', 8, 'k-side diode, gm/id near 17. a plain diode: the wide-swing cascode it had sat in triode at fast_hot', 1, 0),
+    ('MP1', P, ('p1', 'pgate', 'vdd', 'vdd'), '64u', '2u', 8, 'mirror into the 1x side; r1 absorbs its vds offset against mpk', 2, 0),
     ('MPREF', P, ('pref', 'pgate', 'vdd', 'vdd'), '64u', '2u', 8, 'ion_ref feed, copy of mpk', 3, 0),
     ('MPVB', P, ('pvb', 'pgate', 'vdd', 'vdd'), '64u', '2u', 8, 'ion_vb feed, copy of mpk', 4, 0),
     ('MPNB', P, ('pnb', 'pgate', 'vdd', 'vdd'), '64u', '2u', 8, 'vbn feed, copy of mpk', 5, 0),
-    ('MPKC', P, ('pgate', 'vbp', 'pk', 'vdd'), '48u', '1u', 4, 'cascode, mildly triode at fast_hot where pmos vth is 0.27 v', 1, 1),
+    ('MPKC', P, ('pgate', 'vbp_k', 'pk', 'vdd'), '192u', '1u', 16, 'k-side cascode, keeps mpk at mp1\'s vds. gate one more drop up, 20 mv above vdsat at fast_hot', 1, 1),
     ('MP1C', P, ('ngate', 'vbp', 'p1', 'vdd'), '48u', '1u', 4, 'cascode, its drain does not follow vdd', 2, 1),
-    ('MPREFC', P, ('ion_ref', 'vbp', 'pref', 'vdd'), '48u', '1u', 4, 'feed cascode, holds 1% to 0.85 v at slow_hot', 3, 1),
-    ('MPVBC', P, ('ion_vb', 'vbp', 'pvb', 'vdd'), '48u', '1u', 4, 'feed cascode', 4, 1),
-    ('MPNBC', P, ('vbn', 'vbp', 'pnb', 'vdd'), '48u', '1u', 4, 'cascoded so that vbn does not follow vdd', 5, 1),
-    ('MPPB', P, ('vbp', 'vbp', 'vdd', 'vdd'), '4.5u', '1u', 1, 'pmos vb diode, a tenth of the cascode width, bottoms 40 mv over vdss at tt', 6, 0),
+    ('MPREFC', P, ('ion_ref', 'vbp_high', 'pref', 'vdd'), '192u', '1u', 16, 'feed cascode, four units wide on vbp_high for headroom at slow_hot', 3, 1),
+    ('MPVBC', P, ('ion_vb', 'vbp_high', 'pvb', 'vdd'), '192u', '1u', 16, 'feed cascode', 4, 1),
+    ('MPNBC', P, ('vbn', 'vbp_high', 'pnb', 'vdd'), '192u', '1u', 16, 'cascoded so that vbn does not follow vdd', 5, 1),
+    ('MPPB', P, ('vbp_k', 'vbp', 'vdd', 'vdd'), '4.5u', '1u', 1, 'pmos vb diode, a tenth of a feed cascode unit, bottoms 25 to 70 mv over vdss', 6, 0),
     # nmos pair and resistor
     ('MNKC', N, ('pgate', 'vbn', 'nk', 'vss'), '24u', '4u', 2, 'k-side cascode, 4 um long for gain against the vdd-following drain', 1, 2),
     ('MN1', N, ('ngate', 'ngate', 'vss', 'vss'), '24u', '4u', 2, '1x diode, gm/id near 16, one unit', 2, 3),
@@ -29,8 +29,9 @@ DEVICES = [
     ('MNK2', N, ('nk', 'ngate', 'nres', 'vss'), '24u', '4u', 2, '', 4, 3),
     ('MNK3', N, ('nk', 'ngate', 'nres', 'vss'), '24u', '4u', 2, '', 5, 3),
     ('MNK4', N, ('nk', 'ngate', 'nres', 'vss'), '24u', '4u', 2, '', 6, 3),
-    ('MNPB', N, ('vbp', 'ngate', 'vss', 'vss'), '24u', '4u', 2, 'vbp sink, plain so that vbp comes up with ngate alone', 6, 1),
+    ('MNPB', N, ('vbp', 'ngate', 'npb_off', 'vss'), '24u', '4u', 2, 'vbp sink, plain so that vbp comes up with ngate alone', 6, 1),
     ('MNNB', N, ('vbn', 'vbn', 'vss', 'vss'), '2.5u', '4u', 1, 'ground-referenced vb diode for mnkc', 6, 2),
+    ('MNPBOFF', N, ('npb_off', 'pd_b', 'vss', 'vss'), '10u', '0.13u', 1, 'opens mnpb with en low: 0.26 ua of leakage at fast_hot', 7, 2),
     # start-up
     ('MPSU', P, ('start', 'pd', 'vdd', 'vdd'), '0.15u', '20u', 1, 'start-up pull-up, 0.15 to 0.35 ua', 8, 0),
     ('MNSS', N, ('start', 'ngate', 'vss', 'vss'), '6u', '4u', 1, 'sense, a quarter of mn1, trips near a tenth of nominal', 8, 1),
@@ -48,7 +49,9 @@ DEVICES = [
     ('MNINV2', N, ('pd_b', 'pd', 'vss', 'vss'), '1u', '0.13u', 1, '', 12, 1),
 ]
 
-RESISTOR = ('R1', 'nres', 'vss', '2e-6', '47.6e-6', 'core resistor, sets 10.0 ua at tt', 1, 3)
+RESISTOR = ('R1', 'nres', 'vss', '2e-6', '47.65e-6', 'core resistor, sets 10.0 ua at tt', 1, 3)
+RESISTOR_LOW = ('R2', 'vbp', 'vbp_high', '0.5e-6', '8e-6', 'one vb current lifts vbp_high, so the wide cascodes keep the feeds at mp1c\'s vds', 7, 1)
+RESISTOR_K = ('R3', 'vbp_high', 'vbp_k', '0.5e-6', '2e-6', 'a little more for mpkc, which sits in a wide-swing diode', 8, 1)
 
 WIRE_LOADS = [
     ('C1', 'pd', '20f', 11, 2), ('C2', 'pd_b', '20f', 12, 2),
@@ -103,6 +106,12 @@ def schematic():
     out.append(label(x, y - 30, top, 1))
     out.append(label(x, y + 30, bottom, 1))
     out.append(f'T {{{note}}} {x - 70} {y + 45} 0 0 0.15 0.15 {{}}\n')
+    for name, top, bottom, w, l, note, col, row in (RESISTOR_LOW, RESISTOR_K):
+        x, y = place(col, row)
+        out.append(f'C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={w} l={l} model=rppd body=vss spiceprefix=X b=0 m=1}}\n')
+        out.append(label(x, y - 30, top, 1))
+        out.append(label(x, y + 30, bottom, 1))
+        out.append(f'T {{{note}}} {x - 70} {y + 45} 0 0 0.15 0.15 {{}}\n')
     for name, net, value, col, row in WIRE_LOADS:
         x, y = place(col, row)
         out.append(f'C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}\n')

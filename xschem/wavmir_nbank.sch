@@ -49,3 +49,5 @@ C {lab_pin.sym} 800 -370 0 1 {name=l19 lab=isnk6}
 C {lab_pin.sym} 800 -350 0 1 {name=l20 lab=isnk7}
 C {lab_pin.sym} 800 -330 0 1 {name=l21 lab=iop_ref}
 C {lab_pin.sym} 800 -310 0 1 {name=l22 lab=iop_vb}
+C {lab_pin.sym} 380 -510 0 1 {name=l23 lab=vbn_feed}
+C {lab_pin.sym} 600 -330 0 0 {name=l24 lab=vbn_feed}

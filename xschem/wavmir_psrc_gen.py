@@ -5,9 +5,9 @@ import sys
 from pathlib import Path
 
 OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
-SIZES = dict(bottom_l="1.75u", bottom_w="40u", bottom_ng=4, cascode_l="0.3u", cascode_w="6u", cascode_ng=2, vb_w="0.7u",
-         pfollower_w="60u", pfollower_l="0.5u", pfollower_ng=6, nfollower_w="7u", nfollower_l="1u",
-         sink_w="0.3u", sink_l="30u", return_w="10u", shift_l="1u", comp_side="42u")
+SIZES = dict(bottom_l="1.75u", bottom_w="40u", bottom_ng=4, cascode_l="0.3u", cascode_w="6u", cascode_ng=2, vb_w="0.8u",
+         nfollower_w="40u", nfollower_l="1u", nfollower_ng=4, nshift_w="15u", nshift_l="1u",
+         nbias_w="10u", nsink_w="30u", nsink_l="4u", bias_l="0.6u", kick_w="0.3u", kick_l="30u", comp_side="42u", rref_l="12e-6", ref_cascode_w="24u", ref_cascode_ng=8)
 ports = ["vdd", "vss", "pd_b", "iop_ref", "iop_vb", "vgp_raw", "vgp", "vbp_raw", "vbp",
          "isrc0", "isrc1", "isrc2", "isrc3"]
 body = []
@@ -33,31 +33,37 @@ for i, p in enumerate(ports):
     body.append(f"C {{iopin.sym}} 40 {-900 + 30 * i} 0 1 {{name=p{i} lab={p}}}")
 
 # vb diode and pull-ups
-pmos("Mvb", 300, -840, "iop_vb", "iop_vb", "vdd", "vdd", SIZES["vb_w"], SIZES["cascode_l"], 1)
+pmos("Mvb", 300, -840, "vbp_ref", "iop_vb", "vdd", "vdd", SIZES["vb_w"], SIZES["cascode_l"], 1)
+body.append(f"C {{sg13g2_pr/rppd.sym}} 1700 -840 0 0 {{name=Rref w=0.5e-6 l={SIZES['rref_l']} model=rppd body=vss spiceprefix=X b=0 m=1}}")
+label(1700, -870, "vbp_ref", False); label(1700, -810, "iop_vb", False)
 body.append("C {sg13g2_pr/rppd.sym} 1500 -840 0 0 {name=Rlink w=0.5e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}")
 label(1500, -870, "iop_vb", False); label(1500, -810, "vbp_raw", False)
-text(400, -880, "vb diode: cascode length at 0.117 of a cascode's width, which holds the bottoms about 50 mV above vdsat")
+text(400, -880, "vb diode: cascode length at 0.133 of a cascode's width, bottoms 35 to 60 mV above vdsat over the corners")
+text(1720, -800, "one vb current through Rref lifts the reference cascode's gate, so the four-unit cascode keeps ref_mid at the outputs' mid with 38 mV less vdsat")
 text(1520, -800, "short link, so the feed pin and vbp_raw stay separate nets; it carries gate leakage only")
-for k, (name, net) in enumerate([("gate", "vgp_raw"), ("vb", "vbp_raw"), ("ref", "iop_ref"), ("shift", "shift_mid")]):
+for k, (name, net) in enumerate([("gate", "vgp_raw"), ("vb", "vbp_raw"), ("ref", "iop_ref"), ("shift", "shift_low")]):
     pmos(f"Mpull_{name}", 300 + 160 * k, -700, net, "pd_b", "vdd", "vdd", "1u", "1u", 1)
 text(960, -720, "pull-ups to the off rail while pd_b is low")
 
 # reference unit
 pmos("Mref_bottom", 300, -540, "ref_mid", "vgp_raw", "vdd", "vdd", SIZES["bottom_w"], SIZES["bottom_l"], SIZES["bottom_ng"])
-pmos("Mref_cascode", 300, -460, "iop_ref", "vbp_raw", "ref_mid", "vdd", SIZES["cascode_w"], SIZES["cascode_l"], SIZES["cascode_ng"])
+pmos("Mref_cascode", 300, -460, "iop_ref", "vbp_ref", "ref_mid", "vdd", SIZES["ref_cascode_w"], SIZES["cascode_l"], SIZES["ref_cascode_ng"])
 text(60, -610, "phase-margin runs break the loop at the gate of Mref_bottom")
 
 # level shift
-nmos("Nfollower", 520, -540, "vdd", "iop_ref", "shift_mid", "vss", SIZES["nfollower_w"], SIZES["nfollower_l"], 1)
-pmos("Mfollower", 720, -540, "shift_return", "shift_mid", "vgp_raw", "vgp_raw", SIZES["pfollower_w"], SIZES["pfollower_l"], SIZES["pfollower_ng"])
-nmos("Nsink", 520, -400, "shift_mid", "pd_b", "vss", "vss", SIZES["sink_w"], SIZES["sink_l"], 1)
-nmos("Nreturn", 720, -400, "shift_return", "shift_return", "vss", "vss", SIZES["return_w"], SIZES["shift_l"], 1)
-pmos("Mshift_bottom", 920, -540, "shift_unit", "vgp_raw", "vdd", "vdd", SIZES["bottom_w"], SIZES["bottom_l"], SIZES["bottom_ng"])
-pmos("Mshift_cascode", 920, -460, "vgp_raw", "vbp_raw", "shift_unit", "vdd", SIZES["cascode_w"], SIZES["cascode_l"], SIZES["cascode_ng"])
-text(1020, -600, "level shift: vgp_raw sits 0.11 to 0.22 V above iop_ref, the pmos follower's vsg less the nmos follower's vgs")
-text(1020, -575, "Mfollower has its own n-well tied to its source, so its vsg stays low and iop_ref high enough for the feed at 1.08 V")
-text(1020, -550, "Mfollower at 60 um trades the slow_hot feed headroom against the fast_hot cascode margin")
-text(520, -350, "Nsink takes its gate from pd_b, not from the follower, so the shift starts as soon as en rises; 0.3/30 um for about 1 uA")
+text(1020, -600, "level shift: vgp_raw sits vgs(Nshift) less vgs(Nfollower) above iop_ref, 45 to 105 mV. both are nmos on one source node,")
+text(1020, -585, "so the shift moves with neither pmos nor nmos corner, where the reference cascode at fast_hot and the feed at slow_hot need it")
+text(1020, -570, "Mshift_bias copies the vb diode, not vgp_raw, because a sink that followed vgp_raw closed a positive loop around Nshift")
+text(520, -350, "Nkick starts the shift: with vgp_raw at vdd nothing else pulls shift_low down")
+text(520, -250, "Nsink_off opens the sink's source with en low, because the wide sink leaks 0.4 uA at fast_hot")
+nmos("Nfollower", 520, -540, "vdd", "iop_ref", "shift_low", "vss", SIZES["nfollower_w"], SIZES["nfollower_l"], SIZES["nfollower_ng"])
+nmos("Nshift", 720, -540, "vgp_raw", "vgp_raw", "shift_low", "vss", SIZES["nshift_w"], SIZES["nshift_l"], 2)
+pmos("Mshift_diode", 920, -540, "vgp_raw", "vgp_raw", "vdd", "vdd", SIZES["bottom_w"], SIZES["bottom_l"], SIZES["bottom_ng"])
+pmos("Mshift_bias", 1120, -540, "shift_bias", "vbp_raw", "vdd", "vdd", SIZES["vb_w"], SIZES["bias_l"], 1)
+nmos("Nbias", 1120, -400, "shift_bias", "shift_bias", "vss", "vss", SIZES["nbias_w"], SIZES["nsink_l"], 1)
+nmos("Nsink", 520, -400, "shift_low", "shift_bias", "sink_off", "vss", SIZES["nsink_w"], SIZES["nsink_l"], 3)
+nmos("Nsink_off", 520, -300, "sink_off", "pd_b", "vss", "vss", "10u", "0.13u", 1)
+nmos("Nkick", 720, -400, "shift_low", "pd_b", "vss", "vss", SIZES["kick_w"], SIZES["kick_l"], 1)
 body.append(f"C {{sg13g2_pr/cap_cmim.sym}} 1300 -480 0 0 {{name=Ccomp model=cap_cmim w={SIZES['comp_side']} l={SIZES['comp_side']} m=1 spiceprefix=X}}")
 label(1300, -510, "iop_ref", True); label(1300, -450, "vdd", True)
 text(1340, -500, "2.6 pF on the reference drain sets the dominant pole of the reference loop, 70 degrees at slow_hot")

@@ -19,6 +19,7 @@ L 4 -100 -10 -80 -10 {}
 L 4 -100 10 -80 10 {}
 L 4 -100 30 -80 30 {}
 L 4 -100 50 -80 50 {}
+L 4 -100 70 -80 70 {}
 L 4 80 -90 100 -90 {}
 L 4 80 -70 100 -70 {}
 L 4 80 -50 100 -50 {}
@@ -37,6 +38,7 @@ B 5 -102.5 -12.5 -97.5 -7.5 {name=vgn_raw dir=out}
 B 5 -102.5 7.5 -97.5 12.5 {name=vgn dir=in}
 B 5 -102.5 27.5 -97.5 32.5 {name=vbn_raw dir=in}
 B 5 -102.5 47.5 -97.5 52.5 {name=vbn dir=in}
+B 5 -102.5 67.5 -97.5 72.5 {name=vbn_feed dir=in}
 B 5 97.5 -92.5 102.5 -87.5 {name=isnk0 dir=inout}
 B 5 97.5 -72.5 102.5 -67.5 {name=isnk1 dir=inout}
 B 5 97.5 -52.5 102.5 -47.5 {name=isnk2 dir=inout}
@@ -55,6 +57,7 @@ T {vgn_raw} -75 -17 0 0 0.15 0.15 {}
 T {vgn} -75 3 0 0 0.15 0.15 {}
 T {vbn_raw} -75 23 0 0 0.15 0.15 {}
 T {vbn} -75 43 0 0 0.15 0.15 {}
+T {vbn_feed} -75 63 0 0 0.15 0.15 {}
 T {isnk0} 75 -97 0 1 0.15 0.15 {}
 T {isnk1} 75 -77 0 1 0.15 0.15 {}
 T {isnk2} 75 -57 0 1 0.15 0.15 {}

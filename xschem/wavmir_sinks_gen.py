@@ -8,15 +8,16 @@ NMOS = "sg13g2_pr/sg13_lv_nmos.sym"
 SINKS = 8
 UNITS_PER_SINK = 2
 
-BOTTOM = dict(w="20u", l="4u", ng=2)
+BOTTOM = dict(w="25u", l="5u", ng=2)
 CASCODE = dict(w="20u", l="4u", ng=5)
-FOLLOWER = dict(w="10u", l="2u", ng=2)
+FEED_CASCODE = dict(w="80u", l="4u", ng=20)
+FOLLOWER = dict(w="30u", l="5u", ng=3)
 PULL = dict(w="0.5u", l="2u", ng=1)
 COMP_SIDE = "36e-6"
 
 PINS = [
     ("iopin", "vdd"), ("iopin", "vss"), ("ipin", "pd"), ("iopin", "iref"),
-    ("opin", "vgn_raw"), ("ipin", "vgn"), ("ipin", "vbn_raw"), ("ipin", "vbn"),
+    ("opin", "vgn_raw"), ("ipin", "vgn"), ("ipin", "vbn_raw"), ("ipin", "vbn"), ("ipin", "vbn_feed"),
     *[("iopin", f"isnk{k}") for k in range(SINKS)],
     ("iopin", "iop_ref"), ("iopin", "iop_vb"),
 ]
@@ -44,9 +45,9 @@ class Sheet:
         self.label(x + 20, y + 30, source)
         self.label(x + 20, y, "vss")
 
-    def unit(self, suffix, x, y, drain, cascode_gate, bottom_gate):
+    def unit(self, suffix, x, y, drain, cascode_gate, bottom_gate, cascode=CASCODE):
         middle = f"mid_{suffix}"
-        self.nmos(f"Mcascode_{suffix}", x, y, drain, cascode_gate, middle, CASCODE)
+        self.nmos(f"Mcascode_{suffix}", x, y, drain, cascode_gate, middle, cascode)
         self.nmos(f"Mbottom_{suffix}", x, y + 100, middle, bottom_gate, "vss", BOTTOM)
 
     def capacitor(self, symbol, name, x, y, top, bottom, attributes):
@@ -68,16 +69,18 @@ def build():
         sheet.lines.append(f"C {{{kind}.sym}} 40 {-800 + 30 * row} 0 {flip} {{name=p{row} lab={net}}}")
 
     # reference branch
-    sheet.unit("ref", 300, -300, "iref", "vbn_raw", "vgn_raw")
-    sheet.text(340, -380, "reference: wide-swing cascode diode, bottom gate")
-    sheet.text(340, -365, "from the level shift (loop break at the gate of Mbottom_ref)")
+    sheet.unit("ref", 300, -300, "iref", "vbn_feed", "vgn_raw", FEED_CASCODE)
+    sheet.text(340, -380, "reference: wide-swing cascode diode, bottom gate from the level shift")
+    sheet.text(340, -365, "(loop break at the gate of Mbottom_ref). cascode four units wide on vbn_feed,")
+    sheet.text(340, -350, "which the vb generator holds one vgs difference below vbn_raw, so mid_ref")
+    sheet.text(340, -335, "matches the sinks' mid nodes with 40 mV less vdsat at slow_hot")
 
     # level shift
     sheet.nmos("Mfollower", 300, -600, "vdd", "iref", "vgn_raw", FOLLOWER)
-    sheet.text(340, -680, "follower: 2 um long, 70 mV of reference cascode margin")
-    sheet.text(340, -665, "at fast_hot with iref at 0.75 V at slow_cold")
-    sheet.unit("shift", 700, -300, "vgn_raw", "vbn_raw", "vgn_raw")
-    sheet.text(740, -380, "follower bias, one unit")
+    sheet.text(340, -680, "follower: 4 um long like the bottoms, so iref tracks them. its width places")
+    sheet.text(340, -665, "iref between the reference cascode (fast_hot) and the core feed (slow_hot)")
+    sheet.nmos("Mbottom_shift", 700, -200, "vgn_raw", "vgn_raw", "vss", BOTTOM)
+    sheet.text(740, -380, "follower bias, one unit as a diode: a cascode here sat in triode at every hot corner")
     sheet.capacitor("sg13g2_pr/cap_cmim.sym", "Ccomp", 700, -600, "iref", "vgn_raw",
                     f"model=cap_cmim w={COMP_SIDE} l={COMP_SIDE} m=1 spiceprefix=X")
     sheet.text(740, -680, "about 2 pF across the follower for the reference loop's phase")
@@ -85,8 +88,8 @@ def build():
     sheet.text(740, -650, "its crossover. top plate on iref")
 
     # feeds to the source block
-    sheet.unit("feed", 1100, -300, "iop_ref", "vbn_raw", "vgn_raw")
-    sheet.text(1140, -380, "iop_ref feed, one unit")
+    sheet.unit("feed", 1100, -300, "iop_ref", "vbn_feed", "vgn_raw", FEED_CASCODE)
+    sheet.text(1140, -380, "iop_ref feed, one unit with the reference's wide cascode, for headroom at slow_hot")
     sheet.nmos("Mbottom_vbfeed", 1100, -600, "iop_vb", "vgn_raw", "vss", BOTTOM)
     sheet.text(1140, -680, "iop_vb feed, bottom alone (vbp_raw too low for a cascode)")
 
@@ -103,16 +106,9 @@ def build():
         for unit in range(UNITS_PER_SINK):
             x = left + 160 * (UNITS_PER_SINK * sink + unit)
             sheet.unit(f"{sink}{'ab'[unit]}", x, -300, f"isnk{sink}", "vbn", "vgn")
-    sheet.text(left + 40, -380, "bottom: gm/id near 15 at tt, 80 um2 per unit for 0.65% sink pair sigma")
+    sheet.text(left + 40, -380, "bottom: gm/id near 15 at tt, 125 um2 per unit for 0.78% sink pair sigma at slow_cold")
     sheet.text(left + 40, -365, "cascode: 4 um fingers, the vb diode is 1/8 of this width")
 
-    # wire loads
-    sheet.text(left + 40, 20, "estimated wire loads, dropped once the bank is drawn")
-    sheet.capacitor("capa.sym", "Cwire_vgn", left, 100, "vgn", "vss", "m=1 value=20f")
-    sheet.capacitor("capa.sym", "Cwire_vbn", left + 160, 100, "vbn", "vss", "m=1 value=20f")
-    for sink in range(SINKS):
-        sheet.capacitor("capa.sym", f"Cwire_isnk{sink}", left + 320 + 160 * sink, 100,
-                        f"isnk{sink}", "vss", "m=1 value=10f")
     return sheet
 
 
