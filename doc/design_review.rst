@@ -112,7 +112,7 @@ Second review
 Review of the first transistor-level macro
 ------------------------------------------
 
-The first macro that met every locked row was reviewed by reading its netlists, decks and scripts and by short runs. Each finding below was run again on the design at commit 245d254 (the before column), mended at its cause, and run on the mended design. The after figures come from ``signoff run signoff/wavmir.toml`` at commit {after}, with the bank extracted, at the four locked corners. VDSAT is the PSP model's vdss. The margins of the old design were read from device probes in an operating-point dump, because its function bench had no replicas.
+The first macro that met every locked row was reviewed by reading its netlists, decks and scripts and by short runs. Each finding below was run again on the design at commit 245d254 (the before column), mended at its cause, and run on the mended design. The after figures come from ``signoff run signoff/wavmir.toml`` at commit 5266c66, with the bank extracted, at the four locked corners. VDSAT is the PSP model's vdss. The margins of the old design were read from device probes in an operating-point dump, because its function bench had no replicas.
 
 .. list-table::
    :header-rows: 1
@@ -126,38 +126,38 @@ The first macro that met every locked row was reviewed by reading its netlists, 
    * - L1
      - serious
      - The iop_ref feed cascode sat 86 mV below VDSAT at slow_hot and 76 mV below at fs, 85 C, 1.08 V, and the core's ion_ref feed cascode 3 mV above. ``signoff sim signoff/wavmir.toml step --corner slow_hot`` gave 0.75%, from the step up from 1.08 V.
-     - The PMOS level shift is now the difference of two NMOS VGS on one source node, which no process corner moves (the old shift of a PMOS VSG less an NMOS VGS shrank from 0.22 V at slow_hot to 0.11 V at fast_hot, the wrong way for both needs). The reference and feed cascodes of both mirrors and the core's feed cascodes are four units wide, each on a gate line one VB current times a resistor away from the units' line, so their sources sit where the units' do with 22 to 42 mV less VDSAT. The VDS above VDSAT of every current-defining cascode is printed from replica devices biased from the macro's node voltages, with a limit of the project's own of 50 mV.
-     - Least margins: iop_ref feed {feed}, NMOS reference {ref_n}, PMOS reference {ref_p}, core ion_ref feed {core_ref}, ion_vb feed {core_vb}, vbn feed {core_vbn} mV. supply_step {step_slow_hot}% at slow_hot, {step_worst}% worst ({step_where}).
+     - The PMOS level shift is now the difference of two NMOS VGS on one source node, which no process corner moves (the old shift of a PMOS VSG less an NMOS VGS shrank from 0.22 V at slow_hot to 0.11 V at fast_hot, the wrong way for both needs). The reference and feed cascodes of both mirrors and the core's feed cascodes are four units wide, each on a gate line one VB current times a resistor away from the units' line, so their sources sit where the units' do with less VDSAT. The VDS above VDSAT of every current-defining cascode is printed from replica devices biased from the macro's node voltages, with a limit of the project's own of 50 mV.
+     - Least margins at the locked corners: iop_ref feed 71.0, NMOS reference 79.6, PMOS reference 73.8, core ion_ref feed 79.7, ion_vb feed 61.3, vbn feed 64.0 mV. Over the 60 crossings none falls under 61 mV (crossings record at the same commit). supply_step 0.377% at slow_hot, 0.474% worst (slow_cold).
    * - L2
      - serious
      - 0.5 mV in series with the reference bottom's source moved every sink by 1.2% at slow_hot, and capacitance-only extraction cannot see such a drop.
      - Every bottom's source is fed vertically from a topmetal1 plate through an identical via stack. The layout script computes the worst source-potential difference between a sink unit and the reference, with each corner's current and 9 to 22 ohm a cut.
-     - {drop} uV on vss and under 0.1 uV on vgn_raw, worst at slow_hot and fast_hot (layout script comments). ``make rcx``: sink error {rcx_slow_hot}% at slow_hot and {rcx_fast_hot}% at fast_hot with wire resistance, against {c_slow_hot}% and {c_fast_hot}% with capacitance only.
+     - 29 uV on vss and under 0.1 uV on vgn_raw, worst at slow_hot and fast_hot (layout script comments). ``make rcx``: sink error 0.384% at slow_hot and 0.398% at fast_hot with wire resistance, against 0.391% and 0.381% with capacitance only.
    * - L3
      - serious
      - The ripple deck measured about the rippled mean 3 us after the onset. The new measurement on the old design gave 0.687% at slow_cold, where the old deck printed 0.401%.
      - The ripple now starts at 25 us and runs to 40 us. The peak is taken against the settled current before the onset, over a window from five PMOS filter time constants at slow_cold (9 us) to the end, and en is driven from the rippled supply through its 1 kohm.
-     - supply_ripple {ripple}% at slow_cold. One extracted run takes {ripple_time} s at slow_cold.
+     - supply_ripple 0.495% at slow_cold. One extracted run takes 88 s at slow_cold.
    * - L4
      - serious
      - The sink mismatch was held at tt only. 50 samples at slow_cold gave 0.795% on the old design, and 200 samples gave 0.940%.
      - A row of the project's own at slow_cold, 50 samples, sigma at most 1%. The bottoms grew from 20/4 to 25/5 um at the same overdrive, 1.56 times the area.
-     - sink_mismatch_cold {mm_cold}% (50 samples), sink_mismatch {mm_tt}% at tt. 200 samples at slow_cold give 0.777% on the schematic.
+     - sink_mismatch_cold 0.737% (50 samples), sink_mismatch 0.509% at tt. 200 samples at slow_cold give 0.777% on the schematic.
    * - L5
      - serious
      - At fast_hot the NMOS shift unit's cascode sat 177 mV below VDSAT and its bottom 6 mV above, the PMOS shift unit's cascode 52 mV below, the PMOS shift's sink (gated by pd_b) deep in triode, and the core's K-side PMOS cascode 17 mV below.
      - The NMOS shift unit is a diode-connected bottom, and the PMOS shift is rebuilt from a follower, a diode and a sink biased from a copy of the VB diode, each in saturation. The core's K-side cascode is four units wide on its own gate line, one resistor drop above the feed cascodes'.
-     - Shift unit {shift_n}, shift sink {shift_sink}, shift bias {shift_bias} mV above VDSAT. The K-side cascode sits 11 to 16 mV above VDSAT at fast_hot in the operating-point dump (it belongs to the wide-swing diode of the core, so it has no 50 mV limit).
+     - The PMOS shift's sink sits 73.7 mV and its bias 386 mV above VDSAT at least. The NMOS shift unit is a diode, so its margin is about its threshold, 55 mV at fast_hot and 43 mV at ff, 85 C with wcs resistors in the crossings record, and it is printed without a limit. The K-side cascode sits 11 to 16 mV above VDSAT at fast_hot in an operating-point dump; it belongs to the core's wide-swing diode, so it has no 50 mV limit.
    * - minor
      - minor
      - The PMOS reference cascode had 41 mV at sf, 85 C, 1.32 V with wcs passives. zout was read at sink 0 only.
      - The PMOS reference cascode change of L1. The zout bench drives each sink in turn and prints the least.
-     - {sf_margin} mV at that crossing (the crossings record). sink_zout {zout} kohm, the least of eight sinks at slow_hot.
+     - 96 mV at that crossing (the crossings record). sink_zout 249 kohm, the least of eight sinks at slow_hot.
 
 Review of the layout plan
 -------------------------
 
-The layout plan was reviewed against the bank's netlist and the kit's Magic generators. The drawn bank is layout/wavmir_nbank.tcl, and ``signoff run signoff/wavmir_nbank.toml`` at commit {after} gives SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match and the sink row met on the extracted bank.
+The layout plan was reviewed against the bank's netlist and the kit's Magic generators. The drawn bank is layout/wavmir_nbank.tcl, and ``signoff run signoff/wavmir_nbank.toml`` at commit 5266c66 gives SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match and the sink row met on the extracted bank.
 
 .. list-table::
    :header-rows: 1
@@ -177,12 +177,12 @@ The layout plan was reviewed against the bank's netlist and the kit's Magic gene
      - serious
      - A mesh fed from its sides puts a parabolic drop on the reference at the centre, and via cuts were left out of the budget.
      - Every bottom's source, the reference's included, climbs through the same via stack to a topmetal1 plate.
-     - {drop} uV worst on vss, under the 0.05 mV budget; the resistance extraction of L2.
+     - 29 uV worst on vss, under the 0.05 mV budget; the resistance extraction of L2.
    * - P3
      - serious
      - A capacitance-only extraction gives the schematic's DC figures, so no drop can fail the sink row in CI.
      - One resistance extraction outside CI, ``make rcx``, which writes its figures or its failure to a generated page.
-     - The resistance-extraction page in doc/, generated at commit {after}.
+     - The resistance-extraction page in doc/, generated at commit 5266c66.
    * - P4
      - serious
      - The generators take w per finger, ignore ng, clip cap_cmim at 30 um and leave each finger's gate apart, and the kit's netgen set-up drops ng, so a wrong finger count passes LVS.
@@ -192,12 +192,12 @@ The layout plan was reviewed against the bank's netlist and the kit's Magic gene
      - serious
      - Cascodes in a symmetric array of their own would stretch each sink's output across it, about 98 fF against the 80 fF that the stretch zout row allows.
      - Common centroid on the bottoms alone. Each sink's two cascodes sit side by side at its own pin.
-     - About 13.3 fF of wiring on each sink; sink_zout {zout} kohm at slow_hot on the extracted bank, the least of eight sinks.
+     - About 13.3 fF of wiring on each sink; sink_zout 249 kohm at slow_hot on the extracted bank, the least of eight sinks.
    * - minor
      - minor
      - Magic writes rppd without EXTBlock; an odd column count puts the reference alone at the centre; Magic writes one device per finger, so benches grow.
      - The build adds EXTBlock to the GDS and draws rppd with bar 0. The feed sits beside the reference. The extracted macro benches were timed.
-     - One extracted ripple run {ripple_time} s and one mismatch sample about 4 s at slow_cold, against the plan's 90 s.
+     - One extracted ripple run 88 s and one mismatch sample about 4 s at slow_cold, against the plan's 90 s.
 
 Checks left to the project
 --------------------------
@@ -211,8 +211,10 @@ A configuration of kind models does not check that the corners are present, that
    * - Item
      - How it was checked
    * - Corners
-     - The run decks of the function bench (build/signoff/wavmir/spec/function/CORNER/run.sp) of the run at commit 84acf0e were read: they load mos_tt, mos_ss and mos_ff with res_typ, res_wcs and res_bcs, at 27, -40 and 85 C and at 1.2, 1.08 and 1.32 V, as the locked corners state. Every bench prints core_ua beside its figures, and it differs between corners (6.17 uA at slow_cold to 15.15 uA at fast_hot), so the corner models act.
+     - The run decks of the function bench (build/signoff/wavmir/spec/function/CORNER/run.sp) of the run at commit 5266c66 were read: they load mos_tt, mos_ss and mos_ff with res_typ, res_wcs and res_bcs, at 27, -40 and 85 C and at 1.2, 1.08 and 1.32 V, as the locked corners state. Every bench prints core_ua beside its figures, and it differs between corners (6.17 uA at slow_cold to 15.18 uA at fast_hot), so the corner models act.
    * - Transistors
-     - tests/test_netlists.py builds the netlists and holds every element of the four listed cells to the kit's sg13_lv MOS, rppd and cap_cmim, the project's own subcircuits, and wire-load capacitors of 50 fF or less. No instance carries a multiplier, and every unit bottom of the bank is its own instance.
+     - tests/test_netlists.py builds the netlists and holds every element of the four listed cells to the kit's sg13_lv MOS, rppd and cap_cmim, the project's own subcircuits, and wire-load capacitors of 50 fF or less. No instance carries a multiplier, and every unit bottom of the bank is its own instance. The cell netlist of the same run (cells.spice) holds wavmir_nbank as extracted by Magic, 171 MOS with one device a finger, and the other three cells from their schematics.
    * - Script figures
-     - Every post script reads the binary raw file that its deck wrote in the run folder and fails on a missing, truncated or garbled file (tests/test_ngraw.py). The loop-gain command bench runs ngspice itself on $SIGNOFF_NETLIST and $SIGNOFF_HEADER and fails when ngspice reports an error.
+     - Every post script reads the binary raw file that its deck wrote in the run folder and fails on a missing, truncated or garbled file (tests/test_ngraw.py). The loop-gain command bench runs ngspice itself on $SIGNOFF_NETLIST and $SIGNOFF_HEADER, breaks the loops in the extracted bank by its nets, and fails when ngspice reports an error.
+   * - Drawn bank
+     - DRC and LVS come from ``signoff run signoff/wavmir_nbank.toml``. The finger count of every extracted device against the schematic's ng, which the kit's netgen set-up leaves out, comes from ``make fingers``, and LU.b and the wide-metal spacing from the project's own measure, ``make layout-rules`` (worst LU.b distance 12.3 um, no spacing violation). Both run in ``make check``.

@@ -71,7 +71,7 @@ The PMOS reference took its bottom gate through an NMOS follower and a PMOS foll
 Positive loop in the first NMOS shift
 -------------------------------------
 
-The first NMOS shift biased its sink from a PMOS unit on vgp_raw. A rise of vgp_raw then cut the sink, which raised shift_low and vgp_raw further, and the stability bench found the return ratio of the PMOS reference loop negative at its lowest frequency at tt. The sink is now biased from a copy of the PMOS VB diode (Mshift_bias on vbp_raw), which does not follow vgp_raw, and the loop shows 81 to 85 degrees.
+The first NMOS shift biased its sink from a PMOS unit on vgp_raw. A rise of vgp_raw then cut the sink, which raised shift_low and vgp_raw further, and the stability bench found the return ratio of the PMOS reference loop negative at its lowest frequency at tt. The sink is now biased from a copy of the PMOS VB diode (Mshift_bias on vbp_raw), which does not follow vgp_raw, and the loop shows 84 to 85 degrees.
 
 Shift that did not start
 ------------------------
@@ -81,7 +81,7 @@ With a 0.15/30 um kicker on shift_low, the source mirror was still off 40 us aft
 Supply current with en low from the wide devices
 ------------------------------------------------
 
-The new sink of the PMOS level shift (30/4 um) and the core's vbp sink each leaked 0.26 to 0.39 uA at fast_hot with their drains pulled to VDD, which brought the supply current with en low to 1.48 uA against the limit of 1 uA. Each now has a minimum-length switch in its source, open with en low (Nsink_off, MNPBOFF), and the figure is back to 0.84 uA.
+The sink of the new PMOS level shift (40/4 um at that time) and the core's vbp sink each leaked 0.26 to 0.39 uA at fast_hot with their drains pulled to VDD, which brought the supply current with en low to 1.48 uA against the limit of 1 uA. Each now has a minimum-length switch in its source, open with en low (Nsink_off, MNPBOFF), and the figure is back to 0.88 uA at fast_hot.
 
 Core supply sensitivity without the K-side cascode
 --------------------------------------------------

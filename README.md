@@ -2,7 +2,9 @@
 
 wavmir is a constant-gm bias macro for the 1.2 V analog section of a transceiver on IHP SG13G2. A beta-multiplier core with its own start-up sets a 10 uA current whose gm is fixed by one rppd resistor. An NMOS bank turns it into eight cascoded 20 uA sinks and a PMOS mirror into four 20 uA sources. Every output is a ratio of the core current and holds within 1% of it across its output swing, while a digital baseband shares the supply. There is no trim.
 
-The cascodes are biased wide-swing. Each mirror has a VB diode of the cascodes' type and length that carries one unit current in about an eighth of a unit cascode's width, so the bottom devices sit about 50 mV above VDSAT at every corner. Each reference branch is a wide-swing cascode diode with a level shift in its gate path, so the bottom reference device sees the drain voltage of the outputs and the reference cascode stays saturated at fast_hot. Every gate line passes an RC filter whose capacitor ties NMOS lines to ground and PMOS lines to VDD.
+The cascodes are biased wide-swing. Each mirror has a VB diode of the cascodes' type and length that carries one unit current in a fraction of a unit cascode's width (1/8 for the NMOS bank, 0.133 for the PMOS mirror), so the bottom devices sit a little above VDSAT at every corner. Each reference branch is a wide-swing cascode diode with a level shift in its gate path, so the bottom reference device sees the drain voltage of the outputs. The NMOS shift is a follower. The PMOS shift is the difference of two NMOS VGS on one source node, which no process corner moves, because the iop_ref feed needs a small shift where the PMOS threshold is high and the reference cascode a large one where it is low. The cascodes that define a current (both reference cascodes, the iop_ref feed and the core's feeds) are four units wide, each on a gate line one VB current times an rppd away from the units' line, so their sources sit where the units' do with less VDSAT. Replica devices in the testbenches print the VDS above VDSAT of each of these cascodes from the macro's node voltages. Every gate line passes an RC filter whose capacitor ties NMOS lines to ground and PMOS lines to VDD.
+
+The bank (wavmir_nbank) is drawn by layout/wavmir_nbank.tcl on the kit's Magic generators. Its twenty bottoms lie in one row of one orientation, each sink's two units point-symmetric about the reference at the centre, with single-finger dummies at the ends. Each sink's two cascodes sit side by side at its own pin, and every bottom's source climbs to a topmetal1 plate through an identical via stack, which holds the worst source difference between a sink unit and the reference to 29 uV at slow_hot and fast_hot (arithmetic in the script's comments). The bank covers 21424 um2 (doc/wavmir_nbank.png).
 
 ```
  en ─┐           ion_ref, ion_vb                  iop_ref, iop_vb
@@ -21,37 +23,47 @@ The cascodes are biased wide-swing. Each mirror has a VB diode of the cascodes' 
 
 ## Results
 
-The figures below come from `signoff run signoff/wavmir.toml` on the schematic netlists of commit 84acf0e, at the four locked corners (tt, slow_cold, slow_hot, fast_hot), with every output on its next-stage load. Each figure is the worst over those corners unless a corner is named. They are schematic figures: nothing is extracted yet.
+The figures below come from `signoff run signoff/wavmir.toml` at commit 5266c66, at the four locked corners (tt, slow_cold, slow_hot, fast_hot), with every output on its next-stage load. wavmir_nbank is simulated from its extracted layout (capacitance only) and the other blocks from their schematics, so each figure is extracted for the bank and schematic for the rest. Each figure is the worst over the corners unless a corner is named.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Output error against 20 uA | at most 2% | 0.069% | tt |
-| Output error against twice its reference branch | at most 1% | 0.22% | slow_hot |
-| Sink error, outputs 0.4 to 1.0 V | at most 1% | 0.52% | slow_hot |
-| Settled output shift after a 100 mV step | at most 1% | 0.75% | slow_hot |
-| Source ripple, 50 mV at 20 MHz on VDD | at most 1% | 0.40% | slow_cold |
-| Settling after a 1 us or 100 us ramp | at most 20 us | 11.5 us | slow_cold |
-| Settling after en rises | at most 20 us | 11.7 us | slow_cold |
-| Least output current at the end of a run | at least 10 uA | 12.3 uA | slow_cold |
-| Gate line distance from its off rail, en low | at most 20 mV | 2.6 mV | fast_hot |
-| Supply current with en low | at most 1 uA | 0.89 uA | fast_hot |
-| Sink-to-sink sigma, 50 samples | at most 1% | 0.55% | tt |
-| Quiescent current | at most 140 uA | 104 uA | tt |
-| Reference loop phase margin | at least 60 deg | 72 deg | slow_hot |
-| Core loop gain peak | at most -2 dB | -5.1 dB | slow_hot |
-| Source error, 0.2 V to VDD - 0.4 V (stretch) | at most 1% | 0.25% | fast_hot |
-| Sink output impedance at 10 MHz (stretch) | at least 200 kohm | 259 kohm | slow_hot |
+| Output error against 20 uA | at most 2% | 0.263% | tt |
+| Output error against twice its reference branch | at most 1% | 0.282% | fast_hot |
+| Sink error, outputs 0.4 to 1.0 V | at most 1% | 0.400% | tt |
+| Settled output shift after a 100 mV step | at most 1% | 0.474% | slow_cold |
+| Source ripple, 50 mV at 20 MHz on VDD | at most 1% | 0.495% | slow_cold |
+| Settling after a 1 us or 100 us ramp | at most 20 us | 11.4 us | slow_cold, 1 us ramp |
+| Settling after en rises | at most 20 us | 11.8 us | slow_cold |
+| Least output current at the end of a run | at least 10 uA | 12.3 uA | slow_cold, 1 us ramp |
+| Gate line distance from its off rail, en low | at most 20 mV | 3.3 mV | fast_hot |
+| Sink-to-sink sigma, 50 samples | at most 1% | 0.509% | tt |
+| Quiescent current | at most 140 uA | 129 uA | tt |
+| Reference loop phase margin | at least 60 deg | 69.9 deg | fast_hot |
+| Core loop gain peak | at most -2 dB | -4.97 dB | slow_hot |
+| Source error, 0.2 V to VDD - 0.4 V (stretch) | at most 1% | 0.439% | slow_hot |
+| Sink output impedance at 10 MHz, least of eight sinks (stretch) | at least 200 kohm | 249 kohm | slow_hot |
 | Verilog-A model against transistors | at most 2% | not built | |
 
-The same run prints these measured figures, which no limit of the specification bounds.
+The same run prints these measured figures, with limits of the project's own where one is given.
 
-| Figure | Least | Greatest |
-|---|---|---|
-| Core current (uA) | 6.17 (slow_cold) | 15.15 (fast_hot) |
-| Sink compliance edge (V) | at or below 0.20 (slow_cold) | 0.354 (slow_hot) |
-| Core supply spare below the corner's VDD (mV) | 129 (slow_hot) | 494 (fast_hot) |
-| Core current shift after a 100 mV step (%) | 0.12 | 0.18 |
-| Reference cascode VDS above VDSAT (mV) | 52 (fast_hot, PMOS) | 457 (slow_cold, NMOS) |
+| Figure | Limit | Least | Greatest |
+|---|---|---|---|
+| Sink mismatch sigma at slow_cold, 50 samples | at most 1% | | 0.737% (slow_cold) |
+| Supply current with en low | at most 1 uA | | 0.883 uA (fast_hot) |
+| Core current (uA) | none | 6.17 (slow_cold) | 15.2 (fast_hot) |
+| Sink compliance edge (V) | none | 0.2 (slow_cold, where the sweep starts) | 0.343 (slow_hot) |
+| Core supply spare below the corner's VDD (mV) | none | 181 | 501 |
+| Core current shift after a 100 mV step (%) | none | 0.154 | 0.251 |
+| VDS above VDSAT, NMOS reference cascode (mV) | at least 50 mV | 79.6 (fast_hot) | 412 |
+| VDS above VDSAT, iop_ref feed cascode (mV) | at least 50 mV | 71 (slow_hot) | 442 |
+| VDS above VDSAT, PMOS reference cascode (mV) | at least 50 mV | 73.8 (fast_hot) | 285 |
+| VDS above VDSAT, core ion_ref feed cascode (mV) | at least 50 mV | 79.7 (slow_hot) | 467 |
+| VDS above VDSAT, core ion_vb feed cascode (mV) | at least 50 mV | 61.3 (slow_hot) | 390 |
+| VDS above VDSAT, core vbn feed cascode (mV) | at least 50 mV | 64 (slow_hot) | 392 |
+| VDS above VDSAT, sink of the PMOS level shift (mV) | at least 50 mV | 73.7 (slow_hot) | 454 |
+| VDS above VDSAT, bias of that sink (mV) | at least 50 mV | 386 (slow_hot) | 684 |
+
+`signoff run signoff/wavmir_nbank.toml` at the same commit judges the drawn bank alone: zero DRC errors in the kit's deck, an LVS match, the sink row at 0.400% worst (tt) on the extracted bank, and the planted layout fault caught by LVS. One resistance extraction of the bank outside CI (`make rcx`) gives a sink error of 0.384% at slow_hot and 0.398% at fast_hot, against 0.391% and 0.381% from the capacitance-only extraction (doc/rc_extraction.rst). The short benches were also run at 60 crossings of process, temperature, supply and resistor corner outside CI (`make crossings`), where every row that holds at every corner holds at every crossing; the record and its figures are in doc/crossings.rst.
 
 doc/startup_enable.png shows the start-up after a 1 us ramp and the enable sequence at slow_cold and fast_hot from the same run. `make plots` draws it again from the raw files of the last signoff run.
 
@@ -73,10 +85,10 @@ On a fresh machine with the tools below, from the project's root:
 
 ```
 make setup sim      # the function bench at tt, printing every output current
-make setup check    # pytest, then signoff run on every configuration in signoff/
+make setup check    # pytest, the layout checks, then signoff run on every configuration in signoff/
 ```
 
-`make setup` makes a Python virtual environment in .venv with numpy, scipy, pytest and matplotlib. `make netlists` writes build/netlists/ from the xschem schematics, and `make signoff` runs `signoff run` on each configuration. Items not met yet are listed in signoff/pending with their reasons.
+`make setup` makes a Python virtual environment in .venv with numpy, scipy, pytest, matplotlib and klayout. `make netlists` writes build/netlists/ from the xschem schematics, `make layout` draws the bank into build/layout/, `make layout-rules` measures LU.b and the wide-metal spacing on it, `make fingers` compares its extracted finger counts with the schematic's ng, and `make signoff` runs `signoff run` on each configuration. `make crossings` and `make rcx` run outside CI and rewrite doc/crossings.rst and doc/rc_extraction.rst. Items not met yet are listed in signoff/pending with their reasons.
 
 ## Tools
 
@@ -84,6 +96,7 @@ make setup check    # pytest, then signoff run on every configuration in signoff
 |---|---|
 | ngspice 45 | every simulation, with the kit's OSDI models |
 | xschem 3.4 | schematics and their netlists |
+| Magic 8.3, netgen 1.5, KLayout 0.30 | the drawn bank, its extraction and LVS (through signoff), the GDS fix-up and picture |
 | IHP SG13G2 PDK under PDK_ROOT | devices, models and corners |
 | signoff | the project's sign-off. Only SIGNOFF PASS is signed off |
 | Python 3 with venv, GNU make | measurements, tests and the build |
@@ -94,8 +107,9 @@ make setup check    # pytest, then signoff run on every configuration in signoff
 |---|---|
 | xschem/ | leaf schematics and symbols. The schematics and symbols of wavmir_core and wavmir_psrc, and the schematic of wavmir_sinks, are written by the scripts beside them (wavmir_core_gen.py, wavmir_psrc_gen.py, wavmir_sinks_gen.py) and say so. The others are drawn by hand |
 | spice/wavmir.spice | the macro, hand-written |
-| benches/ | ngspice decks, the next-stage loads and a copy of the macro with ammeters in the two reference feeds |
-| scripts/ | raw-file reader, measurements, bench post-processing and the loop-gain bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the Magic script of wavmir_nbank, the EXTBlock fix-up of its GDS and the picture script |
+| benches/ | ngspice decks, the next-stage loads and a copy of the macro with ammeters in the two reference feeds and replica devices for the margins |
+| scripts/ | raw-file reader, measurements, bench post-processing, the loop-gain bench, the finger-count check, the LU.b and wide-metal measure, and the crossings and resistance-extraction records |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | the design review table and the design failures |
+| doc/ | the design review table, the design failures, the generated crossings and resistance-extraction records, and the pictures |
