@@ -112,4 +112,4 @@ make setup check    # pytest, the layout checks, then signoff run on every confi
 | scripts/ | raw-file reader, measurements, bench post-processing, the loop-gain bench, the finger-count check, the LU.b and wide-metal measure, and the crossings and resistance-extraction records |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | the design review table, the design failures, the generated crossings and resistance-extraction records, and the pictures |
+| doc/ | the design review table, the design failures, the sink error budget, the generated crossings and resistance-extraction records, and the pictures |
