@@ -142,7 +142,7 @@ The first macro that met every locked row was reviewed by reading its netlists, 
      - serious
      - The sink mismatch was held at tt only. 50 samples at slow_cold gave 0.795% on the old design, and 200 samples gave 0.940%.
      - A row of the project's own at slow_cold, 50 samples, sigma at most 1%. The bottoms grew from 20/4 to 25/5 um at the same overdrive, 1.56 times the area.
-     - sink_mismatch_cold 0.737% (50 samples), sink_mismatch 0.509% at tt. 200 samples at slow_cold give 0.777% on the schematic.
+     - sink_mismatch_cold 0.737% (50 samples), sink_mismatch 0.509% at tt. 200 samples at slow_cold give 0.711% on the extracted bank (``signoff sim signoff/wavmir.toml mismatch --corner slow_cold --samples 200`` at commit 2d1040b).
    * - L5
      - serious
      - At fast_hot the NMOS shift unit's cascode sat 177 mV below VDSAT and its bottom 6 mV above, the PMOS shift unit's cascode 52 mV below, the PMOS shift's sink (gated by pd_b) deep in triode, and the core's K-side PMOS cascode 17 mV below.

@@ -91,4 +91,4 @@ Removing the K-side PMOS cascode of the core, which sat 17 mV below VDSAT at fas
 Sink mismatch at slow_cold
 --------------------------
 
-The sink pair sigma at slow_cold read 0.80% in the 50 fixed samples of the row, but 200 samples of the design at commit 245d254 gave 0.94%, so the 50-sample figure sat close to the limit by luck of the draw. The bottoms were raised from 20/4 um to 25/5 um, the same overdrive at 1.56 times the area, and 200 samples now give 0.78%.
+The sink pair sigma at slow_cold read 0.80% in the 50 fixed samples of the row, but 200 samples of the design at commit 245d254 gave 0.94%, so the 50-sample figure sat close to the limit by luck of the draw. The bottoms were raised from 20/4 um to 25/5 um, the same overdrive at 1.56 times the area, and 200 samples of the drawn bank, extracted, now give 0.71% (``signoff sim signoff/wavmir.toml mismatch --corner slow_cold --samples 200`` at commit 2d1040b).

@@ -106,7 +106,7 @@ def build():
         for unit in range(UNITS_PER_SINK):
             x = left + 160 * (UNITS_PER_SINK * sink + unit)
             sheet.unit(f"{sink}{'ab'[unit]}", x, -300, f"isnk{sink}", "vbn", "vgn")
-    sheet.text(left + 40, -380, "bottom: gm/id near 15 at tt, 125 um2 per unit for 0.78% sink pair sigma at slow_cold")
+    sheet.text(left + 40, -380, "bottom: gm/id near 15 at tt, 125 um2 per unit for 0.71% sink pair sigma at slow_cold")
     sheet.text(left + 40, -365, "cascode: 4 um fingers, the vb diode is 1/8 of this width")
 
     return sheet
