@@ -7,9 +7,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists test layout layout-rules fingers signoff check sim plots crossings rcx clean
+.PHONY: all setup netlists model test layout layout-rules fingers signoff check sim plots crossings rcx model-record clean
 
-all: netlists
+all: netlists model
 
 setup: $(VENV)/.done
 
@@ -28,10 +28,17 @@ build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xsche
 	@grep -qE '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* to $@"; exit 1; }
 	@! grep -n 'IS MISSING' $@
 
+# behavioural model for ngspice; the compiled library is built, never committed
+model: build/model/wavmir.osdi
+
+build/model/wavmir.osdi: model/wavmir.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists layout
+signoff: setup netlists layout model
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test layout-rules fingers signoff
@@ -39,9 +46,9 @@ check: test layout-rules fingers signoff
 sim: setup netlists
 	signoff sim signoff/wavmir.toml function --corner tt
 
-# review plots from the raw files of the last signoff run
+# review and datasheet plots from the raw files of the last signoff run
 plots: setup
-	$(PYTHON) scripts/plot_waveforms.py doc/startup_enable.png
+	$(PYTHON) scripts/plot_waveforms.py doc/startup_enable.png doc/sink_iv.png doc/source_ripple.png
 
 # the short benches at every process, temperature, supply and resistor crossing, about half an hour
 crossings: setup netlists layout
@@ -66,6 +73,10 @@ build/layout/wavmir_nbank.gds: layout/wavmir_nbank.tcl layout/add_extblock.py
 fingers: setup netlists layout
 	signoff extract signoff/wavmir_nbank.toml
 	$(PYTHON) scripts/fingers.py build/extracted/wavmir_nbank.spice build/netlists/wavmir_nbank.spice
+
+# the fitted model over supply and temperature at each corner, with transistor checks, written to doc/model_record.rst
+model-record: setup netlists layout model
+	$(PYTHON) scripts/model_record.py
 
 # one resistance extraction of the bank in its compliance testbench, outside CI, written to doc/rc_extraction.rst
 rcx: setup netlists layout

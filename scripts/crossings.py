@@ -15,7 +15,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from worktree import commit, git, tree_changes  # noqa: E402
+from worktree import commit, escape, git, signoff_version, tree_changes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/wavmir.toml"
@@ -297,10 +297,6 @@ def bench_section(bench, runs, crossings, rows, strip_schematic):
     return "\n".join(text)
 
 
-def escape(text):
-    return re.sub(r"([\\*`|]|_(?!\w))", r"\\\1", text)
-
-
 def heading(words, mark):
     return f"{words}\n{mark * len(words)}\n"
 
@@ -418,7 +414,7 @@ def main(argv=None):
     snapshot(tree)
     (tree / "crossings.toml").write_text(config_text(crossings))
     rows = config_tables(CONFIG, "spec", tree)
-    signoff = subprocess.run(["signoff", "--version"], capture_output=True, text=True).stdout.strip() or "signoff of unknown version"
+    signoff = signoff_version()
     inputs = fingerprint(tree)
     facts |= {"signoff": signoff, "repeats": repeated_corners(crossings, config_tables(CONFIG, "corner", tree)),
               "digest": hashlib.sha256(repr(sorted(inputs.items())).encode()).hexdigest()[:12]}

@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from worktree import commit, tree_changes  # noqa: E402
+from worktree import commit, escape, signoff_version, table, tree_changes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/wavmir_nbank.toml"
@@ -119,21 +119,6 @@ def row_limit():
 
 # the page
 
-def escape(text):
-    return re.sub(r"([\\*`|]|_(?!\w))", r"\\\1", text)
-
-
-def table(header, body):
-    rows = [header, *body]
-    widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
-    rule = " ".join("=" * width for width in widths)
-
-    def line(cells):
-        return " ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return "\n".join([rule, line(header), rule, *map(line, body), rule, ""])
-
-
 def cell(result, figure):
     if result.failure:
         return "failed"
@@ -191,7 +176,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     config = folder / "wavmir_nbank_rc.toml"
     config.write_text(config_text())
-    signoff = subprocess.run(["signoff", "--version"], capture_output=True, text=True).stdout.strip() or "signoff of unknown version"
+    signoff = signoff_version()
     facts = {"commit": commit(), "changes": tree_changes(args.output),
              "signoff": signoff, "limit": row_limit()}
 

@@ -1,5 +1,6 @@
-"""Where a generated page of the project was made: the commit and what differed from it."""
+"""Generated pages of the project: where they were made, and their tables."""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -22,3 +23,24 @@ def tree_changes(output):
         if path != output:
             changes.append(path)
     return changes
+
+
+def signoff_version():
+    done = subprocess.run(["signoff", "--version"], capture_output=True, text=True)
+    return done.stdout.strip() or "signoff of unknown version"
+
+
+def escape(text):
+    return re.sub(r"([\\*`|]|_(?!\w))", r"\\\1", text)
+
+
+def table(header, body):
+    """An RST simple table of strings."""
+    rows = [header, *body]
+    widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+
+    def line(cells):
+        return " ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return "\n".join([rule, line(header), rule, *map(line, body), rule, ""])

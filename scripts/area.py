@@ -1,0 +1,146 @@
+"""Area of the blocks not yet drawn, estimated from their device areas on the density of the drawn bank."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLISTS = ROOT / "build/netlists"
+MACRO = ROOT / "spice/wavmir.spice"
+BANK = "wavmir_nbank"
+BANK_DRAWN_UM2 = 21424
+UNDRAWN = ("wavmir_core", "wavmir_psrc")
+
+# a MIM capacitor takes its plate and a ring of about 1.5 um
+CAP_RING_UM = 1.5
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+class AreaError(Exception):
+    pass
+
+
+def number(text, params):
+    text = params.get(text.lower(), text)
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise AreaError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+def subcircuits(text):
+    """{name: (ports, default params, device lines)} with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = {}
+    current = None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            found[current] = ([], {}, [])
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword == ".param":
+            for word in words[1:]:
+                name, _, value = word.partition("=")
+                found[current][1][name.lower()] = value
+        elif current and not keyword.startswith("."):
+            found[current][2].append(words)
+    return found
+
+
+def areas(cells, name, params=None):
+    """(device area, capacitor plate area) of one subcircuit in m2, its children included."""
+    if name not in cells:
+        raise AreaError(f"no subcircuit {name}")
+    _, defaults, devices = cells[name]
+    scope = {**defaults, **(params or {})}
+    device_area = plate_area = 0.0
+    for words in devices:
+        assignments = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        plain = [word.lower() for word in words if "=" not in word]
+        model = plain[-1]
+        if words[0][0].lower() != "x":
+            continue
+        if model in MOS or model == "rppd":
+            device_area += number(assignments["w"], scope) * number(assignments["l"], scope)
+        elif model == "cap_cmim":
+            plate_area += number(assignments["w"], scope) * number(assignments["l"], scope)
+        elif model in cells:
+            child = {key: str(number(value, scope)) for key, value in assignments.items()}
+            child_device, child_plate = areas(cells, model, child)
+            device_area += child_device
+            plate_area += child_plate
+        else:
+            raise AreaError(f"{words[0]} in {name} is a {model}, which has no area rule here")
+    return device_area, plate_area
+
+
+def cap_footprint(cells, name, params=None):
+    """Capacitor area with its ring, from the plates of a square capacitor."""
+    _, plate = areas(cells, name, params)
+    if plate == 0:
+        return 0.0
+    side = plate ** 0.5
+    return (side + 2 * CAP_RING_UM * 1e-6) ** 2
+
+
+def filters(macro_text):
+    """(instance, r_len, c_side) of every filter in the macro."""
+    found = []
+    for line in macro_text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and "wavmir_filter" in (word.lower() for word in words):
+            assignments = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            found.append((words[0], assignments["r_len"], assignments["c_side"]))
+    if not found:
+        raise AreaError("the macro holds no gate-line filter")
+    return found
+
+
+def estimate(cells, macro_text):
+    bank_device, _ = areas(cells, BANK)
+    bank_caps = cap_footprint(cells, BANK)
+    density = (BANK_DRAWN_UM2 * 1e-12 - bank_caps) / bank_device
+    rows = [(BANK, bank_device, BANK_DRAWN_UM2 * 1e-12, "drawn, measured")]
+    for name in UNDRAWN:
+        device, _ = areas(cells, name)
+        rows.append((name, device, device * density + cap_footprint(cells, name), "estimated"))
+    for instance, r_len, c_side in filters(macro_text):
+        params = {"r_len": r_len, "c_side": c_side}
+        device, _ = areas(cells, "wavmir_filter", params)
+        rows.append((f"wavmir_filter {instance}", device, device * density + cap_footprint(cells, "wavmir_filter", params),
+                     "estimated"))
+    return density, rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args(argv)
+    text = "\n".join((NETLISTS / f"{name}.spice").read_text() for name in (BANK, *UNDRAWN, "wavmir_filter"))
+    density, rows = estimate(subcircuits(text), MACRO.read_text())
+    print(f"density of the drawn bank: {density:.2f} um2 of layout per um2 of device, capacitors apart")
+    print(f"{'block':28} {'device um2':>11} {'area um2':>10}")
+    for name, device, area, how in rows:
+        print(f"{name:28} {device * 1e12:11.0f} {area * 1e12:10.0f}  {how}")
+    print(f"{'total':28} {'':11} {sum(row[2] for row in rows) * 1e12:10.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (AreaError, OSError, KeyError) as error:
+        print(f"area failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,53 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import pytest
+
+import area
+
+CELLS = """\
+.subckt unit d g s
+XM1 d g s s sg13_lv_nmos w=20u l=4u ng=5 m=1
+.ends
+.subckt top a b vss
+x1 a b vss unit
+x2 a b vss unit
+XR1 a b vss rppd w=0.5e-6 l=r_len m=1 b=0
+XC1 b vss cap_cmim w=c_side l=c_side m=1
+.param r_len=10u c_side=20u
+.ends
+"""
+
+
+def test_children_and_parameters_add_up():
+    cells = area.subcircuits(CELLS)
+    device, plate = area.areas(cells, "top")
+    assert device == pytest.approx(2 * 80e-12 + 5e-12)
+    assert plate == pytest.approx(400e-12)
+    device, plate = area.areas(cells, "top", {"r_len": "40u", "c_side": "30u"})
+    assert device == pytest.approx(2 * 80e-12 + 20e-12)
+    assert plate == pytest.approx(900e-12)
+
+
+def test_capacitor_takes_its_ring():
+    cells = area.subcircuits(CELLS)
+    assert area.cap_footprint(cells, "top") == pytest.approx((20e-6 + 3e-6) ** 2)
+    assert area.cap_footprint(cells, "unit") == 0
+
+
+def test_unknown_device_fails():
+    cells = area.subcircuits(CELLS.replace("rppd", "nokit_res"))
+    with pytest.raises(area.AreaError):
+        area.areas(cells, "top")
+
+
+def test_unresolved_size_fails():
+    cells = area.subcircuits(CELLS.replace(".param r_len=10u c_side=20u\n", ""))
+    with pytest.raises(area.AreaError):
+        area.areas(cells, "top")
+
+
+def test_macro_without_filters_fails():
+    with pytest.raises(area.AreaError):
+        area.filters("xcore vdd vss en pd pd_b ion_ref ion_vb wavmir_core\n")
