@@ -57,4 +57,12 @@ xrep_shift_sink rep_shift_sink_d rep_shift_sink_g 0 0 sg13_lv_nmos w=30u l=4u ng
 brep_shift_bias_g rep_shift_bias_g 0 v=v(vbp_raw)
 xrep_shift_bias rep_shift_sink_g rep_shift_bias_g vdd vdd sg13_lv_pmos w=0.8u l=0.6u ng=1
 
+* bottoms: the bank's reference bottom, whose drain sits where the sink units' do, and source unit 0a
+brep_bottom_n_d rep_bottom_n_d 0 v=v(xnbank.xsinks.mid_ref)
+brep_bottom_n_g rep_bottom_n_g 0 v=v(vgn_raw)
+xrep_bottom_n rep_bottom_n_d rep_bottom_n_g 0 0 sg13_lv_nmos w=25u l=5u ng=2
+brep_bottom_p_d rep_bottom_p_d 0 v=v(xpsrc.mid0a)
+brep_bottom_p_g rep_bottom_p_g 0 v=v(vgp)
+xrep_bottom_p rep_bottom_p_d rep_bottom_p_g vdd vdd sg13_lv_pmos w=40u l=1.75u ng=4
+
 .ends wavmir_probed

@@ -92,3 +92,8 @@ Sink mismatch at slow_cold
 --------------------------
 
 The sink pair sigma at slow_cold read 0.80% in the 50 fixed samples of the row, but 200 samples of the design at commit 245d254 gave 0.94%, so the 50-sample figure sat close to the limit by luck of the draw. The bottoms were raised from 20/4 um to 25/5 um, the same overdrive at 1.56 times the area, and 200 samples of the drawn bank, extracted, now give 0.71% (``signoff sim signoff/wavmir.toml mismatch --corner slow_cold --samples 200`` at commit 2d1040b).
+
+Model output resistance fitted below zero
+-----------------------------------------
+
+The first fit of an output took its saturated current, output conductance, knee and knee sharpness together, with a knee x/(1+x^s)^(1/s). The flat part of a real cascode output bends slightly (its slope at 0.4 V is about twice that at 1.2 V), and a soft knee's power-law tail took up that bend, so the fitted conductance of the sources at tt came out at -4.6e-8 S. The knee is now tanh(x^s)^(1/s), whose tail dies out exponentially, the line is fitted to the sweep above 0.4 V alone and the knee to the sweep below it, in turns, and every fitted conductance at the four locked corners is positive (``signoff sim signoff/wavmir.toml model`` at commit 5c45351).

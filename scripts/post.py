@@ -18,7 +18,8 @@ NOMINAL = 20e-6
 ALIVE = 1e-6
 
 # replica devices of benches/replicas.spice
-MARGINS = ["ref_n", "feed", "ref_p", "core_ref", "core_vb", "core_vbn", "shift_n", "shift_sink", "shift_bias"]
+MARGINS = ["ref_n", "feed", "ref_p", "core_ref", "core_vb", "core_vbn", "shift_n", "shift_sink", "shift_bias",
+           "bottom_n", "bottom_p"]
 
 
 def run_folder():

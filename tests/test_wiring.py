@@ -70,7 +70,7 @@ def test_a_changed_filter_is_seen(tmp_path):
 def test_replicas_only_sense_the_macro():
     _, probed = subckt_lines(ROOT / "benches/wavmir_probed.spice", "wavmir_probed")
     replicas = [words for words in probed if replica(words)]
-    assert len([words for words in replicas if words[0].startswith("xrep_")]) == 9
+    assert len([words for words in replicas if words[0].startswith("xrep_")]) == 11
     sensed = set()
     for words in replicas:
         if words[0].startswith("brep_"):
