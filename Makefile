@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists model test layout layout-rules fingers signoff check sim plots crossings rcx model-record clean
+.PHONY: all setup netlists model test layout layout-rules fingers signoff check sim plots crossings rcx model-record psrr core-spread clean
 
 all: netlists model
 
@@ -77,6 +77,14 @@ fingers: setup netlists layout
 # the fitted model over supply and temperature at each corner, with transistor checks, written to doc/model_record.rst
 model-record: setup netlists layout model
 	$(PYTHON) scripts/model_record.py
+
+# supply rejection of the sources from an ac run beside the ripple testbench, written to doc/psrr.rst and doc/psrr.png
+psrr: setup netlists layout
+	$(PYTHON) scripts/psrr.py
+
+# core current spread over 200 mismatch samples of the core alone, written to doc/core_spread.rst
+core-spread: setup netlists layout
+	$(PYTHON) scripts/core_spread.py
 
 # one resistance extraction of the bank in its compliance testbench, outside CI, written to doc/rc_extraction.rst
 rcx: setup netlists layout
