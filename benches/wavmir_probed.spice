@@ -20,6 +20,9 @@ xfbp vbp_raw vbp vdd vss wavmir_filter r_len=245u c_side=72u
 * replicas of the current-defining cascodes and of the devices that set a level-shift current,
 * biased from the macro's node voltages, so that their margins survive extraction of the bank
 
+* the pmos replicas run from a copy of vdd, so that their currents stay out of the supply figures
+brep_vdd rep_vdd 0 v=v(vdd)
+
 * nmos reference cascode and iop_ref feed cascode of the bank
 brep_ref_n_d rep_ref_n_d 0 v=v(ion_ref)
 brep_ref_n_g rep_ref_n_g 0 v=v(xnbank.vbn_feed)
@@ -34,19 +37,19 @@ xrep_feed rep_feed_d rep_feed_g rep_feed_s 0 sg13_lv_nmos w=80u l=4u ng=20
 brep_ref_p_d rep_ref_p_d 0 v=v(iop_ref_diode)
 brep_ref_p_g rep_ref_p_g 0 v=v(xpsrc.vbp_ref)
 brep_ref_p_s rep_ref_p_s 0 v=v(xpsrc.ref_mid)
-xrep_ref_p rep_ref_p_d rep_ref_p_g rep_ref_p_s vdd sg13_lv_pmos w=24u l=0.3u ng=8
+xrep_ref_p rep_ref_p_d rep_ref_p_g rep_ref_p_s rep_vdd sg13_lv_pmos w=24u l=0.3u ng=8
 
 * feed cascodes of the core
 brep_core_ref_d rep_core_ref_d 0 v=v(ion_ref_feed)
 brep_core_ref_g rep_core_ref_g 0 v=v(xcore.vbp_high)
 brep_core_ref_s rep_core_ref_s 0 v=v(xcore.pref)
-xrep_core_ref rep_core_ref_d rep_core_ref_g rep_core_ref_s vdd sg13_lv_pmos w=192u l=1u ng=16
+xrep_core_ref rep_core_ref_d rep_core_ref_g rep_core_ref_s rep_vdd sg13_lv_pmos w=192u l=1u ng=16
 brep_core_vb_d rep_core_vb_d 0 v=v(ion_vb)
 brep_core_vb_s rep_core_vb_s 0 v=v(xcore.pvb)
-xrep_core_vb rep_core_vb_d rep_core_ref_g rep_core_vb_s vdd sg13_lv_pmos w=192u l=1u ng=16
+xrep_core_vb rep_core_vb_d rep_core_ref_g rep_core_vb_s rep_vdd sg13_lv_pmos w=192u l=1u ng=16
 brep_core_vbn_d rep_core_vbn_d 0 v=v(xcore.vbn)
 brep_core_vbn_s rep_core_vbn_s 0 v=v(xcore.pnb)
-xrep_core_vbn rep_core_vbn_d rep_core_ref_g rep_core_vbn_s vdd sg13_lv_pmos w=192u l=1u ng=16
+xrep_core_vbn rep_core_vbn_d rep_core_ref_g rep_core_vbn_s rep_vdd sg13_lv_pmos w=192u l=1u ng=16
 
 * level-shift currents: the bank's shift unit, and the sink and bias of the source mirror's shift
 brep_shift_n_d rep_shift_n_d 0 v=v(vgn_raw)
@@ -55,7 +58,7 @@ brep_shift_sink_d rep_shift_sink_d 0 v=v(xpsrc.shift_low)
 brep_shift_sink_g rep_shift_sink_g 0 v=v(xpsrc.shift_bias)
 xrep_shift_sink rep_shift_sink_d rep_shift_sink_g 0 0 sg13_lv_nmos w=30u l=4u ng=3
 brep_shift_bias_g rep_shift_bias_g 0 v=v(vbp_raw)
-xrep_shift_bias rep_shift_sink_g rep_shift_bias_g vdd vdd sg13_lv_pmos w=0.8u l=0.6u ng=1
+xrep_shift_bias rep_shift_sink_g rep_shift_bias_g rep_vdd rep_vdd sg13_lv_pmos w=0.8u l=0.6u ng=1
 
 * bottoms: the bank's reference bottom, whose drain sits where the sink units' do, and source unit 0a
 brep_bottom_n_d rep_bottom_n_d 0 v=v(xnbank.xsinks.mid_ref)
@@ -63,6 +66,6 @@ brep_bottom_n_g rep_bottom_n_g 0 v=v(vgn_raw)
 xrep_bottom_n rep_bottom_n_d rep_bottom_n_g 0 0 sg13_lv_nmos w=25u l=5u ng=2
 brep_bottom_p_d rep_bottom_p_d 0 v=v(xpsrc.mid0a)
 brep_bottom_p_g rep_bottom_p_g 0 v=v(vgp)
-xrep_bottom_p rep_bottom_p_d rep_bottom_p_g vdd vdd sg13_lv_pmos w=40u l=1.75u ng=4
+xrep_bottom_p rep_bottom_p_d rep_bottom_p_g rep_vdd rep_vdd sg13_lv_pmos w=40u l=1.75u ng=4
 
 .ends wavmir_probed

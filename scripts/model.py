@@ -346,6 +346,8 @@ def main():
     print(f"core_supply_pct = {parameters['core_supply'] * 100:.4g}")
     print(f"sink_knee_mv = {max(parameters[f'sink{k}_knee'] for k in range(SINKS)) * 1e3:.4g}")
     print(f"source_knee_mv = {max(parameters[f'source{k}_knee'] for k in range(SOURCES)) * 1e3:.4g}")
+    print(f"sink_ro_mohm = {min(parameters[f'sink{k}_ro'] for k in range(SINKS)) / 1e6:.4g}")
+    print(f"source_ro_mohm = {min(parameters[f'source{k}_ro'] for k in range(SOURCES)) / 1e6:.4g}")
     return 0
 
 

@@ -78,4 +78,4 @@ def test_replicas_only_sense_the_macro():
             sensed.add(words[1])
     for words in replicas:
         if words[0].startswith("xrep_"):
-            assert all(node in sensed or node in ("0", "vdd") for node in words[1:5]), " ".join(words)
+            assert all(node in sensed or node == "0" for node in words[1:5]), " ".join(words)
