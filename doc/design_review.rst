@@ -199,6 +199,31 @@ The layout plan was reviewed against the bank's netlist and the kit's Magic gene
      - The build adds EXTBlock to the GDS and draws rppd with bar 0. The feed sits beside the reference. The extracted macro benches were timed.
      - One extracted ripple run 88 s and one mismatch sample about 4 s at slow_cold, against the plan's 90 s.
 
+Review of the model and the datasheet's figures
+-----------------------------------------------
+
+The model testbench, the fitter and the figures that the datasheet takes from sign-off were read against the runs that made them. The after figures come from ``signoff run signoff/wavmir.toml`` at commit b3f2bfe, with the bank extracted, at the four locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and what it shows
+   * - M1
+     - moderate
+     - The quiescent testbench reads the supply current of the probed macro, and the PMOS replica of the level shift's bias ran from vdd, so its few uA counted as quiescent current. The row read 129.1 uA at tt at commit 5266c66, and a PMOS bottom replica added in the same way read 139.1 uA at commit 92d0950, against 140 uA.
+     - Every PMOS replica runs from rep_vdd, a copy of vdd made by a behavioural source, so no replica draws on the macro's supply. tests/test_wiring.py holds every replica terminal to a sensed node or ground.
+     - quiescent 122.3 uA at tt, which the model testbench's DC run of the plain macro (122.3 uA less the sources at 0.7 V) agrees with. The supply current with en low fell from 0.883 to 0.876 uA at fast_hot.
+   * - M2
+     - moderate
+     - Block runs alone cannot see a wiring slip in the macro netlist, so a model fitted from them could match the blocks and miss the macro.
+     - The model testbench runs the whole macro on transistors (spice/wavmir.spice itself) on the same sweep as the fitted model and prints the error between them.
+     - model_sink 0.042 to 0.132%. The planted fault filters_exchanged swaps the outputs of the two NMOS gate-line filters in the macro and gives 60.4 to 109.7%, so it fails model_sink at every corner.
+
 Checks left to the project
 --------------------------
 
@@ -215,6 +240,6 @@ A configuration of kind models does not check that the corners are present, that
    * - Transistors
      - tests/test_netlists.py builds the netlists and holds every element of the four listed cells to the kit's sg13_lv MOS, rppd and cap_cmim, the project's own subcircuits, and wire-load capacitors of 50 fF or less. No instance carries a multiplier, and every unit bottom of the bank is its own instance. The cell netlist of the same run (cells.spice) holds wavmir_nbank as extracted by Magic, 171 MOS with one device a finger, and the other three cells from their schematics.
    * - Script figures
-     - Every post script reads the binary raw file that its deck wrote in the run folder and fails on a missing, truncated or garbled file (tests/test_ngraw.py). The loop-gain command bench runs ngspice itself on $SIGNOFF_NETLIST and $SIGNOFF_HEADER, breaks the loops in the extracted bank by its nets, and fails when ngspice reports an error.
+     - Every post script reads the binary raw file that its deck wrote in the run folder and fails on a missing, truncated or garbled file (tests/test_ngraw.py). The loop-gain command bench runs ngspice itself on $SIGNOFF_NETLIST and $SIGNOFF_HEADER, breaks the loops in the extracted bank by its nets, and fails when ngspice reports an error. The model command bench also runs ngspice itself on those two files, fits from the raw files that its own decks wrote in the run folder, and fails on a missing, truncated or garbled run, a dead core or macro, or a fit that does not settle (tests/test_modelfit.py).
    * - Drawn bank
      - DRC and LVS come from ``signoff run signoff/wavmir_nbank.toml``. The finger count of every extracted device against the schematic's ng, which the kit's netgen set-up leaves out, comes from ``make fingers``, and LU.b and the wide-metal spacing from the project's own measure, ``make layout-rules`` (worst LU.b distance 12.3 um, no spacing violation). Both run in ``make check``.

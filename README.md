@@ -23,7 +23,7 @@ The bank (wavmir_nbank) is drawn by layout/wavmir_nbank.tcl on the kit's Magic g
 
 ## Results
 
-The figures below come from `signoff run signoff/wavmir.toml` at commit 5266c66, at the four locked corners (tt, slow_cold, slow_hot, fast_hot), with every output on its next-stage load. wavmir_nbank is simulated from its extracted layout (capacitance only) and the other blocks from their schematics, so each figure is extracted for the bank and schematic for the rest. Each figure is the worst over the corners unless a corner is named.
+The figures below come from `signoff run signoff/wavmir.toml` at commit b3f2bfe, at the four locked corners (tt, slow_cold, slow_hot, fast_hot), with every output on its next-stage load. wavmir_nbank is simulated from its extracted layout (capacitance only) and the other blocks from their schematics, so each figure is extracted for the bank and schematic for the rest. Each figure is the worst over the corners unless a corner is named.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -33,23 +33,23 @@ The figures below come from `signoff run signoff/wavmir.toml` at commit 5266c66,
 | Settled output shift after a 100 mV step | at most 1% | 0.474% | slow_cold |
 | Source ripple, 50 mV at 20 MHz on VDD | at most 1% | 0.495% | slow_cold |
 | Settling after a 1 us or 100 us ramp | at most 20 us | 11.4 us | slow_cold, 1 us ramp |
-| Settling after en rises | at most 20 us | 11.8 us | slow_cold |
+| Settling after en rises | at most 20 us | 11.9 us | slow_cold |
 | Least output current at the end of a run | at least 10 uA | 12.3 uA | slow_cold, 1 us ramp |
 | Gate line distance from its off rail, en low | at most 20 mV | 3.3 mV | fast_hot |
-| Sink-to-sink sigma, 50 samples | at most 1% | 0.509% | tt |
-| Quiescent current | at most 140 uA | 129 uA | tt |
+| Sink-to-sink sigma, 50 samples | at most 1% | 0.508% | tt |
+| Quiescent current | at most 140 uA | 122 uA | tt |
 | Reference loop phase margin | at least 60 deg | 69.9 deg | fast_hot |
 | Core loop gain peak | at most -2 dB | -4.97 dB | slow_hot |
 | Source error, 0.2 V to VDD - 0.4 V (stretch) | at most 1% | 0.439% | slow_hot |
 | Sink output impedance at 10 MHz, least of eight sinks (stretch) | at least 200 kohm | 249 kohm | slow_hot |
-| Verilog-A model against transistors | at most 2% | not built | |
+| Verilog-A model against transistors, sinks 0.4 to 1.0 V | at most 2% | 0.132% | fast_hot |
 
 The same run prints these measured figures, with limits of the project's own where one is given.
 
 | Figure | Limit | Least | Greatest |
 |---|---|---|---|
 | Sink mismatch sigma at slow_cold, 50 samples | at most 1% | | 0.737% (slow_cold) |
-| Supply current with en low | at most 1 uA | | 0.883 uA (fast_hot) |
+| Supply current with en low | at most 1 uA | | 0.876 uA (fast_hot) |
 | Core current (uA) | none | 6.17 (slow_cold) | 15.2 (fast_hot) |
 | Sink compliance edge (V) | none | 0.2 (slow_cold, where the sweep starts) | 0.343 (slow_hot) |
 | Core supply spare below the corner's VDD (mV) | none | 181 | 501 |
@@ -62,10 +62,16 @@ The same run prints these measured figures, with limits of the project's own whe
 | VDS above VDSAT, core vbn feed cascode (mV) | at least 50 mV | 64 (slow_hot) | 392 |
 | VDS above VDSAT, sink of the PMOS level shift (mV) | at least 50 mV | 73.7 (slow_hot) | 454 |
 | VDS above VDSAT, bias of that sink (mV) | at least 50 mV | 386 (slow_hot) | 684 |
+| VDS above VDSAT, bank's reference bottom (mV) | none | 31.8 (slow_cold) | 86.6 |
+| VDS above VDSAT, bottom of source unit 0a (mV) | none | 38.2 (slow_cold) | 64.2 |
+| Verilog-A model against transistors, sources 0.4 to 1.0 V below VDD (%) | at most 2% | 0.032 (tt) | 0.202 (slow_hot) |
+| Verilog-A model against transistors, quiescent current (%) | none | 0.18 (fast_hot) | 1.82 (slow_hot) |
 
 `signoff run signoff/wavmir_nbank.toml` at the same commit judges the drawn bank alone: zero DRC errors in the kit's deck, an LVS match, the sink row at 0.400% worst (tt) on the extracted bank, and the planted layout fault caught by LVS. One resistance extraction of the bank outside CI (`make rcx`) gives a sink error of 0.384% at slow_hot and 0.398% at fast_hot, against 0.391% and 0.381% from the capacitance-only extraction (doc/rc_extraction.rst). The short benches were also run at 60 crossings of process, temperature, supply and resistor corner outside CI (`make crossings`), where every row that holds at every corner holds at every crossing; the record and its figures are in doc/crossings.rst.
 
-doc/startup_enable.png shows the start-up after a 1 us ramp and the enable sequence at slow_cold and fast_hot from the same run. `make plots` draws it again from the raw files of the last signoff run.
+The Verilog-A model (model/wavmir.va) is fitted at each corner by the model testbench from runs of the blocks alone and held to the whole macro on transistors. Through the model, `make model-record` sweeps every output over the supply and temperature ranges at each corner, with transistor checks at three points of each (worst 0.48%, doc/model_record.rst). On transistors, `make psrr` records the sources' response to VDD from 1 kHz to 100 MHz beside the ripple row (doc/psrr.rst), and `make core-spread` the core current over 200 mismatch samples at tt, 1.19% sigma (doc/core_spread.rst). These three ran at commit 92d0950.
+
+The datasheet, doc/datasheet.rst, gives the electrical characteristics with minimum, typical and maximum over the corners, the absolute core current spread, the bias of the cascodes, area, timing and what is not covered. Its plots (doc/sink_iv.png, doc/source_ripple.png, doc/startup_enable.png) are drawn by `make plots` from the raw files of the last signoff run, and doc/psrr.png by `make psrr`.
 
 The core current follows the constant-gm law, so it grows with temperature and with low resistor corners. The outputs are ratios of it and are held to 20 uA at the typical corner alone.
 
@@ -88,7 +94,7 @@ make setup sim      # the function bench at tt, printing every output current
 make setup check    # pytest, the layout checks, then signoff run on every configuration in signoff/
 ```
 
-`make setup` makes a Python virtual environment in .venv with numpy, scipy, pytest, matplotlib and klayout. `make netlists` writes build/netlists/ from the xschem schematics, `make layout` draws the bank into build/layout/, `make layout-rules` measures LU.b and the wide-metal spacing on it, `make fingers` compares its extracted finger counts with the schematic's ng, and `make signoff` runs `signoff run` on each configuration. `make crossings` and `make rcx` run outside CI and rewrite doc/crossings.rst and doc/rc_extraction.rst. Items not met yet are listed in signoff/pending with their reasons.
+`make setup` makes a Python virtual environment in .venv with numpy, scipy, pytest, matplotlib and klayout. `make netlists` writes build/netlists/ from the xschem schematics, `make layout` draws the bank into build/layout/, `make layout-rules` measures LU.b and the wide-metal spacing on it, `make fingers` compares its extracted finger counts with the schematic's ng, and `make signoff` runs `signoff run` on each configuration. `make model` compiles the Verilog-A model with OpenVAF into build/model/. `make crossings`, `make rcx`, `make model-record`, `make psrr` and `make core-spread` run outside CI and rewrite their pages in doc/, and `make plots` redraws the datasheet's plots. signoff/pending lists the items not met yet, with their reasons, and is empty.
 
 ## Tools
 
@@ -98,6 +104,7 @@ make setup check    # pytest, the layout checks, then signoff run on every confi
 | xschem 3.4 | schematics and their netlists |
 | Magic 8.3, netgen 1.5, KLayout 0.30 | the drawn bank, its extraction and LVS (through signoff), the GDS fix-up and picture |
 | IHP SG13G2 PDK under PDK_ROOT | devices, models and corners |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | signoff | the project's sign-off. Only SIGNOFF PASS is signed off |
 | Python 3 with venv, GNU make | measurements, tests and the build |
 
@@ -107,9 +114,10 @@ make setup check    # pytest, the layout checks, then signoff run on every confi
 |---|---|
 | xschem/ | leaf schematics and symbols. The schematics and symbols of wavmir_core and wavmir_psrc, and the schematic of wavmir_sinks, are written by the scripts beside them (wavmir_core_gen.py, wavmir_psrc_gen.py, wavmir_sinks_gen.py) and say so. The others are drawn by hand |
 | spice/wavmir.spice | the macro, hand-written |
+| model/wavmir.va | the Verilog-A model, hand-written |
 | layout/ | the Magic script of wavmir_nbank, the EXTBlock fix-up of its GDS and the picture script |
 | benches/ | ngspice decks, the next-stage loads and a copy of the macro with ammeters in the two reference feeds and replica devices for the margins |
-| scripts/ | raw-file reader, measurements, bench post-processing, the loop-gain bench, the finger-count check, the LU.b and wide-metal measure, and the crossings and resistance-extraction records |
+| scripts/ | raw-file reader, measurements, bench post-processing, the loop-gain bench, the model testbench and its fitter, the finger-count check, the LU.b and wide-metal measure, the area estimate, the plots, and the crossings, resistance-extraction, model, supply-rejection and core-spread records |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | the design review table, the design failures, the sink error budget, the generated crossings and resistance-extraction records, and the pictures |
+| doc/ | the datasheet, the design review table, the design failures, the sink error budget, the generated records and the pictures |
