@@ -1,10 +1,4 @@
-"""Verilog-A model of wavmir fitted from block runs at one corner, and compared with the whole macro on transistors.
-
-The core runs alone over temperature and supply, the bank from the cell netlist
-that signoff prepared (extracted where it is drawn) and the source mirror on ideal
-feeds. The fitted card goes into model/wavmir.va, and the model and the macro are
-swept on the same DC sweep of every output pin.
-"""
+"""Verilog-A model of wavmir fitted from block runs at one corner, and held to the whole macro on transistors."""
 
 import os
 import re
@@ -296,11 +290,10 @@ def whole_runs(folder, header, cells, vdd, model_card):
     transistors = last(run(folder, "macro", WHOLE, dict(
         **common, what="whole macro on transistors", load="",
         includes=f".include {header}\n.include {cells}\n.include {MACRO}", instance=f"xdut {ports} wavmir")))[0]
-    card_text = model_card
-    (folder / "wavmir_fitted.mod").write_text(card_text)
+    (folder / "wavmir_fitted.mod").write_text(model_card)
     model = last(run(folder, "model", WHOLE, dict(
         **common, what="fitted model", load=f"pre_osdi {compiled_model()}",
-        includes=f".include {header}\n{card_text}", instance=f"nwavmir {ports} wavmir_fitted")))[0]
+        includes=f".include {header}\n{model_card}", instance=f"nwavmir {ports} wavmir_fitted")))[0]
     return transistors, model
 
 
