@@ -451,7 +451,7 @@ where V is the pin voltage (for a source, its drop from VDD), r the output's rat
 
 The model testbench (``model`` in signoff/wavmir.toml) fits every parameter at each corner from runs of the blocks alone at that corner: the core on the bank's input voltages over temperature and supply, the bank (extracted) on ideal core currents with every sink pin swept, and the source mirror on the bank's feed currents with every source pin swept, each at the corner's temperature and at the far end of the temperature range for the knees' drift. It then runs the fitted model and the whole macro on transistors on the same sweep and prints the worst error between them. The fit holds the transistors within 0.13% on the sinks and 0.21% on the sources from 0.4 to 1.0 V (``make signoff`` at commit b3f2bfe). A wiring slip of the macro that no block run sees, the outputs of the two NMOS gate-line filters exchanged, gives 60 to 110% and is caught (tests/faults/filters_exchanged.patch).
 
-Away from the corner it was fitted at, the model was swept over VDD from 1.08 to 1.32 V and over -40 to 85 C in 5 C steps at each corner, and checked against the transistors at -40 C and 1.08 V, 27 C and 1.2 V, and 85 C and 1.32 V (``make model-record`` at commit 92d0950, the model record page). The worst sink error of those checks is 0.48% and the worst source error 0.53%, both at fast_hot, -40 C, 1.08 V.
+Away from the corner it was fitted at, the model was swept over VDD from 1.08 to 1.32 V and over -40 to 85 C in 5 C steps at each corner, and checked against the transistors at -40 C and 1.08 V, 27 C and 1.2 V, and 85 C and 1.32 V (``make model-record`` at commit 1c56d5a, the model record page). The worst sink error of those checks is 0.48% and the worst source error 0.53%, both at fast_hot, -40 C, 1.08 V.
 
 The model is static. It holds no start-up or enable timing, no output capacitance or impedance at frequency, no supply rejection at frequency, no noise and no mismatch, and it is valid over the operating conditions above only.
 

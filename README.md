@@ -69,7 +69,7 @@ The same run prints these measured figures, with limits of the project's own whe
 
 `signoff run signoff/wavmir_nbank.toml` at the same commit judges the drawn bank alone: zero DRC errors in the kit's deck, an LVS match, the sink row at 0.400% worst (tt) on the extracted bank, and the planted layout fault caught by LVS. One resistance extraction of the bank outside CI (`make rcx`) gives a sink error of 0.384% at slow_hot and 0.398% at fast_hot, against 0.391% and 0.381% from the capacitance-only extraction (doc/rc_extraction.rst). The short benches were also run at 60 crossings of process, temperature, supply and resistor corner outside CI (`make crossings`), where every row that holds at every corner holds at every crossing; the record and its figures are in doc/crossings.rst.
 
-The Verilog-A model (model/wavmir.va) is fitted at each corner by the model testbench from runs of the blocks alone and held to the whole macro on transistors. Through the model, `make model-record` sweeps every output over the supply and temperature ranges at each corner, with transistor checks at three points of each (worst 0.48%, doc/model_record.rst). On transistors, `make psrr` records the sources' response to VDD from 1 kHz to 100 MHz beside the ripple row (doc/psrr.rst), and `make core-spread` the core current over 200 mismatch samples at tt, 1.19% sigma (doc/core_spread.rst). These three ran at commit 92d0950.
+The Verilog-A model (model/wavmir.va) is fitted at each corner by the model testbench from runs of the blocks alone and held to the whole macro on transistors. Through the model, `make model-record` sweeps every output over the supply and temperature ranges at each corner, with transistor checks at three points of each (worst 0.48%, doc/model_record.rst). On transistors, `make psrr` records the sources' response to VDD from 1 kHz to 100 MHz beside the ripple row (doc/psrr.rst), and `make core-spread` the core current over 200 mismatch samples at tt, 1.19% sigma (doc/core_spread.rst). The model record ran at commit 1c56d5a and the other two at commit 92d0950.
 
 The datasheet, doc/datasheet.rst, gives the electrical characteristics with minimum, typical and maximum over the corners, the absolute core current spread, the bias of the cascodes, area, timing and what is not covered. Its plots (doc/sink_iv.png, doc/source_ripple.png, doc/startup_enable.png) are drawn by `make plots` from the raw files of the last signoff run, and doc/psrr.png by `make psrr`.
 
