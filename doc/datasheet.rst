@@ -401,7 +401,7 @@ Every testbench loads each output with a model of its next stage (benches/loads.
 Area
 ----
 
-The drawn bank measures 21424 um2 (its layout, doc/wavmir_nbank.png). The core, the source mirror and the filters are not drawn yet, so their areas are estimates by ``scripts/area.py`` at commit b3f2bfe. It sums each block's device area (W times L of every MOS and rppd) and multiplies it by the layout density of the drawn bank, 4.34 um2 of layout for each um2 of device, and adds each MIM capacitor's plate with a 1.5 um ring.
+The drawn bank measures 21424 um2, the area that ``signoff run signoff/wavmir_nbank.toml`` reports for its layout at commit b3f2bfe (doc/wavmir_nbank.png). The core, the source mirror and the filters are not drawn yet, so their areas are estimates by ``scripts/area.py``, which reads the bank's area from that report. It sums each block's device area (W times L of every MOS and rppd) and multiplies it by the layout density of the drawn bank, 4.34 um2 of layout for each um2 of device, and adds each MIM capacitor's plate with a 1.5 um ring.
 
 .. list-table::
    :header-rows: 1
@@ -433,7 +433,7 @@ The drawn bank measures 21424 um2 (its layout, doc/wavmir_nbank.png). The core, 
      - estimated
    * - Total
      -
-     - 53233
+     - 53232
      - estimated
 
 Behavioural model

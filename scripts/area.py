@@ -1,6 +1,7 @@
 """Area of the blocks not yet drawn, estimated from their device areas on the density of the drawn bank."""
 
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build/netlists"
 MACRO = ROOT / "spice/wavmir.spice"
 BANK = "wavmir_nbank"
-BANK_DRAWN_UM2 = 21424
+BANK_REPORT = ROOT / "build/signoff/wavmir_nbank/report.json"
 UNDRAWN = ("wavmir_core", "wavmir_psrc")
 
 # a MIM capacitor takes its plate and a ring of about 1.5 um
@@ -109,11 +110,20 @@ def filters(macro_text):
     return found
 
 
-def estimate(cells, macro_text):
+def drawn_area(report):
+    """Area of the drawn bank in m2, as the last signoff run of its configuration measured it."""
+    try:
+        figures = json.loads(report.read_text())["figures"]
+        return float(figures[f"{BANK}.area_um2"]) * 1e-12
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise AreaError(f"{report} gives no area of {BANK} ({error}); make signoff writes it") from None
+
+
+def estimate(cells, macro_text, bank_area):
     bank_device, _ = areas(cells, BANK)
     bank_caps = cap_footprint(cells, BANK)
-    density = (BANK_DRAWN_UM2 * 1e-12 - bank_caps) / bank_device
-    rows = [(BANK, bank_device, BANK_DRAWN_UM2 * 1e-12, "drawn, measured")]
+    density = (bank_area - bank_caps) / bank_device
+    rows = [(BANK, bank_device, bank_area, "drawn, measured by signoff")]
     for name in UNDRAWN:
         device, _ = areas(cells, name)
         rows.append((name, device, device * density + cap_footprint(cells, name), "estimated"))
@@ -129,7 +139,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     text = "\n".join((NETLISTS / f"{name}.spice").read_text() for name in (BANK, *UNDRAWN, "wavmir_filter"))
-    density, rows = estimate(subcircuits(text), MACRO.read_text())
+    density, rows = estimate(subcircuits(text), MACRO.read_text(), drawn_area(BANK_REPORT))
     print(f"density of the drawn bank: {density:.2f} um2 of layout per um2 of device, capacitors apart")
     print(f"{'block':28} {'device um2':>11} {'area um2':>10}")
     for name, device, area, how in rows:

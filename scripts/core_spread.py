@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ngraw  # noqa: E402
 import post  # noqa: E402
-from psrr import ParseError, printed_number, simulate  # noqa: E402
+from simrun import ParseError, printed_number, simulate  # noqa: E402
 from worktree import commit, escape, signoff_version, table, tree_changes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -162,12 +162,7 @@ def run_loop(name, places, folder, header, cells_text):
     (work / "probed.spice").write_text("\n".join(probed))
     deck = f"* loop gain {name}\n" + BENCH.format(header=header, cells=work / "cells.spice", root=ROOT,
                                                   probed=work / "probed.spice", path=path)
-    (work / "loop.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=work, capture_output=True, text=True, timeout=600)
-    (work / "loop.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout + done.stderr):
-        raise LoopError(f"ngspice failed on loop {name}; see {work / 'loop.log'}")
-    plots = ngraw.read(work / "loop.raw")
+    plots = ngraw.batch(work, "loop", deck, timeout=600)
     operating = plots[0]["vectors"]
     core = float(np.real(ngraw.vector(operating, "i(v.xdut.vion_ref)"))[0])
     if not core > 1e-6:

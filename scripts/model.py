@@ -1,7 +1,6 @@
 """Verilog-A model of wavmir fitted from block runs at one corner, and held to the whole macro on transistors."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -138,15 +137,10 @@ class ModelError(Exception):
 
 def run(folder, name, template, values):
     """Run one deck in folder and return the plots of the raw file it writes."""
-    (folder / f"{name}.sp").write_text(template.format(name=name, **values))
-    raw = folder / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", log) or "simulation interrupted" in log.lower():
-        raise ModelError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
-    return read_runs(raw)
+    try:
+        return ngraw.batch(folder, name, template.format(name=name, **values))
+    except ngraw.RawError as error:
+        raise ModelError(str(error)) from None
 
 
 def read_runs(raw):

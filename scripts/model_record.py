@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model  # noqa: E402
+import simrun  # noqa: E402
 from worktree import commit, signoff_version, table, tree_changes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,7 +26,6 @@ TEMPERATURES = tuple(range(-40, 86, 5))
 CHECKS = ((-40, 1.08), (27, 1.2), (85, 1.32))
 READ_AT = 0.7
 LIMIT_PCT = 1.0
-HUNG_SECONDS = 3600
 
 GRID = """\
 * fitted model over supply and temperature
@@ -63,18 +63,22 @@ def corners():
 
 
 def fitted(corner, folder):
-    """Card, header and cell netlist of the model bench's run at one corner."""
+    """Card, header and cell netlist of the model testbench's run at one corner, which must have printed its figure."""
     out = folder / "fit" / corner
-    done = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(out)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=HUNG_SECONDS)
-    (folder / f"fit_{corner}.log").write_text(done.stdout + done.stderr)
+    result = simrun.simulate(CONFIG, ["model"], [corner], str(out.relative_to(ROOT)))["model", corner]
+    if not result.failure:
+        try:
+            simrun.printed_number(result, "sink_error_pct")
+        except simrun.ParseError as error:
+            result.failure = str(error)
+    if result.failure:
+        raise RecordError(f"the model testbench at {corner} failed: {result.failure}; see {out / 'stdout.txt'}")
     run = out / "spec" / "model" / corner
     files = {name: run / name for name in ("wavmir_fitted.mod", "header.spice", "cells.spice")}
     files["start-up"] = out / "spice" / ".spiceinit"
     missing = [name for name, path in files.items() if not path.exists()]
-    if done.returncode != 0 or missing:
-        raise RecordError(f"the model bench at {corner} failed (exit {done.returncode}, "
-                          f"missing {', '.join(missing) or 'nothing'}); see {folder / f'fit_{corner}.log'}")
+    if missing:
+        raise RecordError(f"the model testbench at {corner} left no {', '.join(missing)}")
     return files
 
 

@@ -1,4 +1,7 @@
-"""Reader for ngspice binary raw files, one or more plots."""
+"""ngspice batch runs and the binary raw files they write, one or more plots."""
+
+import re
+import subprocess
 
 import numpy as np
 
@@ -94,3 +97,18 @@ def vector(vectors, name):
     if key not in vectors:
         raise RawError(f"vector {name} missing; the file has {', '.join(sorted(vectors))}")
     return vectors[key]
+
+
+def batch(folder, name, deck, timeout=1200):
+    """Run deck as folder/name.sp and return the plots of name.raw, which the deck must write."""
+    (folder / f"{name}.sp").write_text(deck)
+    raw = folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error", log) or "simulation interrupted" in log.lower():
+        raise RawError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
+    if not raw.exists():
+        raise RawError(f"{raw} was not written")
+    return read(raw)

@@ -3,9 +3,7 @@
 import argparse
 import dataclasses
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ngraw  # noqa: E402
 import post  # noqa: E402
-from crossings import FIGURES, NUMBER, ROW, config_tables  # noqa: E402
+from crossings import config_tables  # noqa: E402
+from simrun import NUMBER, ParseError, Result, parse, printed_number, read_run, simulate  # noqa: E402
 from worktree import commit, escape, signoff_version, table, tree_changes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,27 +27,11 @@ PAGE = "doc/psrr.rst"
 PLOT = "doc/psrr.png"
 BENCH = "psrr"
 RIPPLE = "ripple"
-JOBS = 2
 LOW_FREQUENCY = 1e3
 HIGH_FREQUENCY = 100e6
 
 # the transient's 20 MHz amplitude must lie this close to the ac prediction, in % of the prediction
 TOLERANCE_PCT = 10
-
-# signoff stops a deck after its own 30 minutes, so this only catches a hung signoff
-HUNG_SECONDS = 3600
-
-SUMMARY = re.compile(r"(\w+) (\w+(?: mismatch)?): (.*)")
-
-
-class ParseError(ValueError):
-    pass
-
-
-@dataclasses.dataclass
-class Result:
-    figures: dict = dataclasses.field(default_factory=dict)
-    failure: str = ""
 
 
 @dataclasses.dataclass
@@ -88,78 +71,6 @@ def config_text():
         f'deck = "{DECK}"',
         "",
     ])
-
-
-# reading what signoff sim printed
-
-def parse(text, expected):
-    """{(bench, corner): Result} for each expected pair. A line that is not read is an error."""
-    lines = [line for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise ParseError("signoff sim printed nothing")
-    found = {}
-    closed = False
-    for index, line in enumerate(lines):
-        if line.startswith("SIGNOFF ERROR:"):
-            raise ParseError(line)
-        if match := SUMMARY.fullmatch(line):
-            bench, corner, summary = match.groups()
-            if (bench, corner) not in expected:
-                raise ParseError(f"a line of {bench} at {corner}, which was not asked for")
-            if (bench, corner) in found:
-                raise ParseError(f"the line of {bench} at {corner} was printed twice")
-            if FIGURES.fullmatch(summary):
-                found[bench, corner] = Result(figures=dict(word.split("=", 1) for word in summary.split(", ")))
-            else:
-                found[bench, corner] = Result(failure=summary or "the testbench printed no figures")
-        elif ROW.fullmatch(line):
-            continue
-        elif line.startswith("Not a sign-off. ") and index == len(lines) - 1:
-            closed = True
-        else:
-            raise ParseError(f"unread line: {line[:160]}")
-    missing = [f"{bench} at {corner}" for bench, corner in expected if (bench, corner) not in found]
-    if missing:
-        raise ParseError(f"no line of {', '.join(missing)}")
-    if not closed:
-        raise ParseError("the closing 'Not a sign-off.' line is missing")
-    return {key: found[key] for key in expected}
-
-
-def read_run(returncode, stdout, stderr, expected):
-    last_error = (stderr.strip().splitlines() or [""])[-1]
-    try:
-        results = parse(stdout, expected)
-    except ParseError as error:
-        failure = f"output not read ({error}); signoff sim exited {returncode} {last_error}".strip()
-        return {key: Result(failure=failure) for key in expected}
-    if returncode not in (0, 1):
-        for result in results.values():
-            result.failure = result.failure or f"signoff sim exited {returncode} {last_error}".strip()
-    return results
-
-
-def printed_number(result, name):
-    """A printed figure as a float, or ParseError."""
-    text = result.figures.get(name)
-    if text is None or not re.fullmatch(NUMBER, text):
-        raise ParseError(f"the testbench printed no number for {name}")
-    return float(text)
-
-
-def simulate(config, benches, corners, out, options=(), label=""):
-    """Run signoff sim once and read what it printed, keyed by (bench, corner and label)."""
-    expected = [(bench, corner + label) for bench in benches for corner in corners]
-    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", str(JOBS), "--out", out, *options]
-    environment = os.environ | {"PDK": "ihp-sg13g2"}
-    try:
-        done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=HUNG_SECONDS)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        return {key: Result(failure=f"could not run: {error}") for key in expected}
-    (ROOT / out).mkdir(parents=True, exist_ok=True)
-    (ROOT / out / "stdout.txt").write_text(done.stdout)
-    (ROOT / out / "stderr.txt").write_text(done.stderr)
-    return read_run(done.returncode, done.stdout, done.stderr, expected)
 
 
 # measurements

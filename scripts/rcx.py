@@ -1,15 +1,14 @@
 """One resistance extraction of wavmir_nbank in its compliance testbench at slow_hot and fast_hot, written to doc/rc_extraction.rst."""
 
 import argparse
-import dataclasses
-import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import simrun  # noqa: E402
+from simrun import NUMBER, ParseError  # noqa: E402
 from worktree import commit, escape, signoff_version, table, tree_changes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,24 +20,6 @@ BENCH = "compliance"
 ROW = "sink_compliance"
 ROW_FIGURE = "sink_error_pct"
 CORNERS = ("slow_hot", "fast_hot")
-JOBS = 2
-
-# signoff stops a deck after its own 30 minutes, so this only catches a hung signoff
-HUNG_SECONDS = 3600
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
-VALUE = rf"(?:{NUMBER}|nan|none)"
-FIGURES = re.compile(rf"\w+={VALUE}(?:, \w+={VALUE})*")
-
-
-class ParseError(ValueError):
-    pass
-
-
-@dataclasses.dataclass
-class Result:
-    figures: dict = dataclasses.field(default_factory=dict)
-    failure: str = ""
 
 
 def config_text():
@@ -56,51 +37,29 @@ def config_text():
 
 # reading what signoff sim printed
 
-def parse(text):
-    """{corner: Result} from the testbench's line of each corner. Other lines are signoff's rows and notes."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(rf"{BENCH} (\w+): (.*)", line.strip())
-        if not match:
-            continue
-        corner, summary = match.groups()
-        if corner in found:
-            raise ParseError(f"the line of {corner} was printed twice")
-        if FIGURES.fullmatch(summary):
-            found[corner] = Result(figures=dict(word.split("=", 1) for word in summary.split(", ")))
-        else:
-            found[corner] = Result(failure=summary or "the testbench printed no figures")
-    missing = [corner for corner in CORNERS if corner not in found]
-    if missing:
-        raise ParseError(f"no line of the {BENCH} testbench at {', '.join(missing)}")
-    return {corner: found[corner] for corner in CORNERS}
+EXPECTED = [(BENCH, corner) for corner in CORNERS]
 
 
-def read_run(returncode, stdout, stderr):
-    last_error = (stderr.strip().splitlines() or [""])[-1]
-    try:
-        results = parse(stdout)
-    except ParseError as error:
-        failure = f"output not read ({error}); signoff sim exited {returncode} {last_error}".strip()
-        return {corner: Result(failure=failure) for corner in CORNERS}
+def by_corner(results):
+    """Results keyed by corner, each failed unless it printed the row's figure as a number."""
+    results = {corner: results[bench, corner] for bench, corner in results}
     for result in results.values():
         if not result.failure and not re.fullmatch(NUMBER, result.figures.get(ROW_FIGURE, "")):
             result.failure = f"the testbench printed no number for {ROW_FIGURE}"
     return results
 
 
+def parse(text):
+    """{corner: Result} from the testbench's line of each corner."""
+    return by_corner(simrun.parse(text, EXPECTED))
+
+
+def read_run(returncode, stdout, stderr):
+    return by_corner(simrun.read_run(returncode, stdout, stderr, EXPECTED))
+
 
 def simulate(config, out):
-    command = ["signoff", "sim", config, BENCH, "--corner", ",".join(CORNERS), "-j", str(JOBS), "--out", out]
-    environment = os.environ | {"PDK": "ihp-sg13g2"}
-    try:
-        done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=HUNG_SECONDS)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        return {corner: Result(failure=f"could not run: {error}") for corner in CORNERS}
-    (ROOT / out).mkdir(parents=True, exist_ok=True)
-    (ROOT / out / "stdout.txt").write_text(done.stdout)
-    (ROOT / out / "stderr.txt").write_text(done.stderr)
-    return read_run(done.returncode, done.stdout, done.stderr)
+    return by_corner(simrun.simulate(config, [BENCH], CORNERS, out))
 
 
 def resistor_count(netlist):

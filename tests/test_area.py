@@ -51,3 +51,21 @@ def test_unresolved_size_fails():
 def test_macro_without_filters_fails():
     with pytest.raises(area.AreaError):
         area.filters("xcore vdd vss en pd pd_b ion_ref ion_vb wavmir_core\n")
+
+
+def test_drawn_area_comes_from_the_report(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text('{"figures": {"wavmir_nbank.area_um2": 21423.5, "spec.sink_compliance": 0.4}}')
+    assert area.drawn_area(report) == pytest.approx(21423.5e-12)
+
+
+def test_missing_or_garbled_report_fails(tmp_path):
+    with pytest.raises(area.AreaError):
+        area.drawn_area(tmp_path / "report.json")
+    report = tmp_path / "report.json"
+    report.write_text('{"figures": {"spec.sink_compliance": 0.4}}')
+    with pytest.raises(area.AreaError):
+        area.drawn_area(report)
+    report.write_text('{"figures": ')
+    with pytest.raises(area.AreaError):
+        area.drawn_area(report)

@@ -7,7 +7,7 @@ import pytest
 
 import core_spread
 import measure
-import psrr
+import simrun
 from rawfile import write_raw
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -45,7 +45,7 @@ def test_config_samples_the_core_spread_row_at_tt():
 
 def test_deck_voltages_are_those_of_the_bank_inputs():
     assert core_spread.deck_voltages((core_spread.ROOT / core_spread.DECK).read_text()) == (0.555, 0.520)
-    with pytest.raises(psrr.ParseError):
+    with pytest.raises(simrun.ParseError):
         core_spread.deck_voltages(".param vdd=1.2\n")
 
 
@@ -119,7 +119,7 @@ def test_seed_and_model_sections_of_a_run_deck():
     deck = sample("core_spread_run_head.sp")
     assert core_spread.seed_of(deck) == 1
     assert core_spread.model_sections(deck) == ["mos_tt_mismatch", "res_typ_mismatch"]
-    with pytest.raises(psrr.ParseError):
+    with pytest.raises(simrun.ParseError):
         core_spread.seed_of("* deck\n.temp 27\n")
 
 
@@ -133,15 +133,15 @@ def test_post_prints_the_settled_current(tmp_path, monkeypatch, capsys):
 
 
 def test_sampled_and_nominal_lines_are_read():
-    results = psrr.parse(sample("core_spread_sim_samples.txt"), SAMPLES)
+    results = simrun.parse(sample("core_spread_sim_samples.txt"), SAMPLES)
     assert results[SAMPLES[0]].figures == {"core_ua": "9.8836..10.234(sigma 0.139)"}
-    results = psrr.parse(sample("core_spread_sim_nominal.txt"), NOMINAL)
-    assert psrr.printed_number(results[NOMINAL[0]], "core_ua") == 10.011
+    results = simrun.parse(sample("core_spread_sim_nominal.txt"), NOMINAL)
+    assert simrun.printed_number(results[NOMINAL[0]], "core_ua") == 10.011
 
 
 def test_a_garbled_sample_line_fails():
     text = sample("core_spread_sim_samples.txt").replace("tt mismatch:", "tt mismatch")
-    results = psrr.read_run(0, text, "", SAMPLES)
+    results = simrun.read_run(0, text, "", SAMPLES)
     assert results[SAMPLES[0]].failure.startswith("output not read (unread line")
 
 

@@ -117,7 +117,7 @@ make setup check    # pytest, the layout checks, then signoff run on every confi
 | model/wavmir.va | the Verilog-A model, hand-written |
 | layout/ | the Magic script of wavmir_nbank, the EXTBlock fix-up of its GDS and the picture script |
 | benches/ | ngspice decks, the next-stage loads and a copy of the macro with ammeters in the two reference feeds and replica devices for the margins |
-| scripts/ | raw-file reader, measurements, bench post-processing, the loop-gain bench, the model testbench and its fitter, the finger-count check, the LU.b and wide-metal measure, the area estimate, the plots, and the crossings, resistance-extraction, model, supply-rejection and core-spread records |
+| scripts/ | ngspice batch runs and raw-file reader, the reader of what signoff sim prints, measurements, bench post-processing, the loop-gain bench, the model testbench and its fitter, the finger-count check, the LU.b and wide-metal measure, the area estimate, the plots, and the crossings, resistance-extraction, model, supply-rejection and core-spread records |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review table, the design failures, the sink error budget, the generated records and the pictures |
