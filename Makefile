@@ -1,4 +1,5 @@
 CELLS := wavmir_core wavmir_nbank wavmir_psrc wavmir_filter
+DRAWN := wavmir_nbank
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := .venv
@@ -43,7 +44,7 @@ signoff: setup netlists layout model
 
 check: test layout-rules fingers signoff
 
-sim: setup netlists
+sim: setup netlists layout
 	signoff sim signoff/wavmir.toml function --corner tt
 
 # review and datasheet plots from the raw files of the last signoff run
@@ -54,25 +55,32 @@ plots: setup
 crossings: setup netlists layout
 	$(PYTHON) scripts/crossings.py
 
-# LU.b and the wide-metal spacing rules on the drawn bank, measured apart from the kit's deck
+# LU.b and the wide-metal spacing rules on every drawn cell, measured apart from the kit's deck
 layout-rules: setup layout
-	@test -f build/layout/wavmir_nbank.gds || { echo "build/layout/wavmir_nbank.gds does not exist, so the layout rules cannot be measured"; exit 1; }
-	$(PYTHON) scripts/layout_rules.py build/layout/wavmir_nbank.gds wavmir_nbank
+	@for cell in $(DRAWN); do \
+	  test -f build/layout/$$cell.gds || { echo "build/layout/$$cell.gds does not exist, so the layout rules cannot be measured"; exit 1; }; \
+	  echo "layout rules of $$cell"; $(PYTHON) scripts/layout_rules.py build/layout/$$cell.gds $$cell || exit 1; \
+	done
 
-# wavmir_nbank from the kit's magic generators, with the EXTBlock that magic leaves off the rppd
+# drawn cells from the kit's magic generators, with the EXTBlock that magic leaves off the rppd.
+# each script runs in a folder of its own, so that no two share a generated device's .mag
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/wavmir_nbank.gds
+MAGIC := PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC)
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/wavmir_nbank.gds: layout/wavmir_nbank.tcl layout/add_extblock.py
-	@mkdir -p build/layout
-	rm -f build/layout/*.mag $@
-	cd build/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/wavmir_nbank.tcl </dev/null >magic.log 2>&1 || { tail -5 magic.log; exit 1; }
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/add_extblock.py
+	rm -rf build/layout/$* $@
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 || { tail -5 magic.log; exit 1; }
+	mv build/layout/$*/$*.gds $@
 	klayout -zz -r layout/add_extblock.py -rd gds=$@ || { rm -f $@; exit 1; }
 
-# finger counts of the extracted bank against the schematic's ng, which LVS does not compare
+# finger counts of each extracted cell against the schematic's ng, which LVS does not compare
 fingers: setup netlists layout
-	signoff extract signoff/wavmir_nbank.toml
-	$(PYTHON) scripts/fingers.py build/extracted/wavmir_nbank.spice build/netlists/wavmir_nbank.spice
+	@for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) scripts/fingers.py build/extracted/$$cell.spice build/netlists/$$cell.spice || exit 1; \
+	done
 
 # the fitted model over supply and temperature at each corner, with transistor checks, written to doc/model_record.rst
 model-record: setup netlists layout model
@@ -90,8 +98,8 @@ core-spread: setup netlists layout
 rcx: setup netlists layout
 	$(PYTHON) scripts/rcx.py
 
-# picture of the drawn bank for the documents
-doc/wavmir_nbank.png: build/layout/wavmir_nbank.gds layout/snapshot.py
+# pictures of the drawn cells for the documents
+doc/%.png: build/layout/%.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
 
 clean:

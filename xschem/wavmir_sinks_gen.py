@@ -77,7 +77,7 @@ def build():
 
     # level shift
     sheet.nmos("Mfollower", 300, -600, "vdd", "iref", "vgn_raw", FOLLOWER)
-    sheet.text(340, -680, "follower: 4 um long like the bottoms, so iref tracks them. its width places")
+    sheet.text(340, -680, "follower: 5 um long like the bottoms, so iref tracks them. its width places")
     sheet.text(340, -665, "iref between the reference cascode (fast_hot) and the core feed (slow_hot)")
     sheet.nmos("Mbottom_shift", 700, -200, "vgn_raw", "vgn_raw", "vss", BOTTOM)
     sheet.text(740, -380, "follower bias, one unit as a diode: a cascode here sat in triode at every hot corner")
