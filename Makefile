@@ -1,5 +1,5 @@
-CELLS := wavmir_core wavmir_nbank wavmir_psrc wavmir_filter
-DRAWN := wavmir_nbank
+CELLS := wavmir_core wavmir_nbank wavmir_psrc wavmir_filter_n wavmir_filter_p
+DRAWN := wavmir_nbank wavmir_filter_n wavmir_filter_p
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := .venv
@@ -75,7 +75,18 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/add_extblock.py
 	mv build/layout/$*/$*.gds $@
 	klayout -zz -r layout/add_extblock.py -rd gds=$@ || { rm -f $@; exit 1; }
 
-# finger counts of each extracted cell against the schematic's ng, which LVS does not compare
+# both filter cells come from one script
+FILTERS := wavmir_filter_n wavmir_filter_p
+$(FILTERS:%=build/layout/%.gds) &: layout/wavmir_filters.tcl layout/draw.tcl layout/add_extblock.py
+	rm -rf build/layout/wavmir_filters $(FILTERS:%=build/layout/%.gds)
+	@mkdir -p build/layout/wavmir_filters
+	cd build/layout/wavmir_filters && $(MAGIC) ../../../layout/wavmir_filters.tcl </dev/null >magic.log 2>&1 || { tail -5 magic.log; exit 1; }
+	@for cell in $(FILTERS); do \
+	  mv build/layout/wavmir_filters/$$cell.gds build/layout/$$cell.gds || exit 1; \
+	  klayout -zz -r layout/add_extblock.py -rd gds=build/layout/$$cell.gds || { rm -f build/layout/$$cell.gds; exit 1; }; \
+	done
+
+# finger counts and resistor pieces of each extracted cell against the schematic, which LVS does not compare
 fingers: setup netlists layout
 	@for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \

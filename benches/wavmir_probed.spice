@@ -12,10 +12,10 @@ xpsrc vdd vss pd_b iop_ref_diode iop_vb vgp_raw vgp vbp_raw vbp
 + isrc0 isrc1 isrc2 isrc3 wavmir_psrc
 viop_ref iop_ref_diode iop_ref 0
 
-xfgn vgn_raw vgn vss vss wavmir_filter r_len=96u c_side=36u
-xfbn vbn_raw vbn vss vss wavmir_filter r_len=96u c_side=36u
-xfgp vgp_raw vgp vdd vss wavmir_filter r_len=245u c_side=72u
-xfbp vbp_raw vbp vdd vss wavmir_filter r_len=245u c_side=72u
+xfgn vgn_raw vgn vss vss wavmir_filter_n
+xfbn vbn_raw vbn vss vss wavmir_filter_n
+xfgp vgp_raw vgp vdd vss wavmir_filter_p
+xfbp vbp_raw vbp vdd vss wavmir_filter_p
 
 * replicas of the current-defining cascodes and of the devices that set a level-shift current,
 * biased from the macro's node voltages, so that their margins survive extraction of the bank

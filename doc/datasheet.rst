@@ -23,7 +23,7 @@ Block diagram
                                 (C to vss)                           (C to vdd)
                             isnk0 .. isnk7                       isrc0 .. isrc3
 
-The core (wavmir_core) delivers its current twice to the bank, once into the reference branch (ion_ref) and once into the VB diode (ion_vb). The bank (wavmir_nbank, drawn) holds the VB generator and the sink array, and sinks two feed currents from the source mirror (wavmir_psrc), which builds its own reference and VB line from them. The four filters (wavmir_filter) sit in the macro netlist, spice/wavmir.spice.
+The core (wavmir_core) delivers its current twice to the bank, once into the reference branch (ion_ref) and once into the VB diode (ion_vb). The bank (wavmir_nbank, drawn) holds the VB generator and the sink array, and sinks two feed currents from the source mirror (wavmir_psrc), which builds its own reference and VB line from them. The four filters sit in the macro netlist, spice/wavmir.spice, as two drawn cells of fixed sizes: wavmir_filter_n on vgn and vbn with its capacitor to vss, and wavmir_filter_p on vgp and vbp with its capacitor to vdd.
 
 Pins
 ----
@@ -459,7 +459,7 @@ What is not covered
 -------------------
 
 - Noise was not simulated.
-- The core, the source mirror and the filters are not drawn, so their figures are schematic with estimated wire loads and their areas are estimates. The bank's figures come from its capacitance-only extraction, and its wire and via resistance was checked once outside CI (the resistance extraction page, 0.384% and 0.398% on the sink row at slow_hot and fast_hot).
+- The core and the source mirror are not drawn, so their figures are schematic with estimated wire loads and their areas are estimates. The filters were schematics too in the run that made the figures of this datasheet. The bank's figures come from its capacitance-only extraction, and its wire and via resistance was checked once outside CI (the resistance extraction page, 0.384% and 0.398% on the sink row at slow_hot and fast_hot).
 - Mismatch was run for the sink pair (50 samples at tt and at slow_cold in sign-off, and 200 samples of the extracted bank at slow_cold give 0.711%, ``signoff sim signoff/wavmir.toml mismatch --corner slow_cold --samples 200`` at commit 2d1040b) and for the core current at tt. The sources' mismatch and the core spread at other corners were not run.
 - The supply rejection of the sinks was not recorded, and the sources' was recorded to 100 MHz only, where it is still rising.
 - The short testbenches were also run at 60 crossings of process, temperature, supply and resistor corner outside CI (the crossings page). No other crossing was run.

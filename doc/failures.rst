@@ -97,3 +97,8 @@ Model output resistance fitted below zero
 -----------------------------------------
 
 The first fit of an output took its saturated current, output conductance, knee and knee sharpness together, with a knee x/(1+x^s)^(1/s). The flat part of a real cascode output bends slightly (its slope at 0.4 V is about twice that at 1.2 V), and a soft knee's power-law tail took up that bend, so the fitted conductance of the sources at tt came out at -4.6e-8 S. The knee is now tanh(x^s)^(1/s), whose tail dies out exponentially, the line is fitted to the sweep above 0.4 V alone and the knee to the sweep below it, in turns, and every fitted conductance at the four locked corners is positive (``signoff sim signoff/wavmir.toml model`` at commit 5c45351).
+
+Finger check on the filter cells
+--------------------------------
+
+Once the filter cells were drawn, ``make fingers`` stopped at wavmir_filter_n, because the finger check refused a cell with no MOS. LVS does not compare resistor bodies, so a filter resistor drawn in fewer pieces or at another length would also pass it unseen. The check now pairs every resistor piece of the schematic with an extracted one of the same length, width and nets, and passes on both filter cells with three and four pieces.

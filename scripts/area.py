@@ -1,4 +1,5 @@
-"""Area of the blocks not yet drawn, estimated from their device areas on the density of the drawn bank."""
+"""Area of the drawn blocks from their sign-off reports, and of the blocks not yet drawn, estimated from
+their device areas on the density of the drawn bank."""
 
 import argparse
 import json
@@ -10,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build/netlists"
 MACRO = ROOT / "spice/wavmir.spice"
 BANK = "wavmir_nbank"
-BANK_REPORT = ROOT / "build/signoff/wavmir_nbank/report.json"
+REPORTS = ROOT / "build/signoff"
 UNDRAWN = ("wavmir_core", "wavmir_psrc")
 
 # a MIM capacitor takes its plate and a ring of about 1.5 um
@@ -98,48 +99,51 @@ def cap_footprint(cells, name, params=None):
 
 
 def filters(macro_text):
-    """(instance, r_len, c_side) of every filter in the macro."""
+    """(instance, cell) of every filter in the macro."""
     found = []
     for line in macro_text.splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("x") and "wavmir_filter" in (word.lower() for word in words):
-            assignments = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            found.append((words[0], assignments["r_len"], assignments["c_side"]))
+        words = [word.lower() for word in line.split()]
+        if words and words[0].startswith("x") and words[-1].startswith("wavmir_filter"):
+            found.append((words[0], words[-1]))
     if not found:
         raise AreaError("the macro holds no gate-line filter")
     return found
 
 
-def drawn_area(report):
-    """Area of the drawn bank in m2, as the last signoff run of its configuration measured it."""
+def drawn_area(report, cell=BANK):
+    """Area of a drawn cell in m2, as the last signoff run of its configuration measured it."""
     try:
         figures = json.loads(report.read_text())["figures"]
-        return float(figures[f"{BANK}.area_um2"]) * 1e-12
+        return float(figures[f"{cell}.area_um2"]) * 1e-12
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise AreaError(f"{report} gives no area of {BANK} ({error}); make signoff writes it") from None
+        raise AreaError(f"{report} gives no area of {cell} ({error}); make signoff writes it") from None
 
 
-def estimate(cells, macro_text, bank_area):
+def estimate(cells, macro_text, drawn):
+    """drawn maps each drawn cell to its area in m2."""
     bank_device, _ = areas(cells, BANK)
     bank_caps = cap_footprint(cells, BANK)
-    density = (bank_area - bank_caps) / bank_device
-    rows = [(BANK, bank_device, bank_area, "drawn, measured by signoff")]
+    density = (drawn[BANK] - bank_caps) / bank_device
+    rows = [(BANK, bank_device, drawn[BANK], "drawn, measured by signoff")]
     for name in UNDRAWN:
         device, _ = areas(cells, name)
         rows.append((name, device, device * density + cap_footprint(cells, name), "estimated"))
-    for instance, r_len, c_side in filters(macro_text):
-        params = {"r_len": r_len, "c_side": c_side}
-        device, _ = areas(cells, "wavmir_filter", params)
-        rows.append((f"wavmir_filter {instance}", device, device * density + cap_footprint(cells, "wavmir_filter", params),
-                     "estimated"))
+    for instance, cell in filters(macro_text):
+        device, _ = areas(cells, cell)
+        if cell not in drawn:
+            raise AreaError(f"no drawn area of {cell}")
+        rows.append((f"{cell} {instance}", device, drawn[cell], "drawn, measured by signoff"))
     return density, rows
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
-    text = "\n".join((NETLISTS / f"{name}.spice").read_text() for name in (BANK, *UNDRAWN, "wavmir_filter"))
-    density, rows = estimate(subcircuits(text), MACRO.read_text(), drawn_area(BANK_REPORT))
+    macro = MACRO.read_text()
+    drawn_cells = [BANK, *sorted({cell for _, cell in filters(macro)})]
+    text = "\n".join((NETLISTS / f"{name}.spice").read_text() for name in (*drawn_cells, *UNDRAWN))
+    drawn = {cell: drawn_area(REPORTS / cell / "report.json", cell) for cell in drawn_cells}
+    density, rows = estimate(subcircuits(text), macro, drawn)
     print(f"density of the drawn bank: {density:.2f} um2 of layout per um2 of device, capacitors apart")
     print(f"{'block':28} {'device um2':>11} {'area um2':>10}")
     for name, device, area, how in rows:

@@ -1,8 +1,11 @@
-"""Finger count of every MOS in an extracted netlist against the schematic's ng.
+"""Finger count of every MOS in an extracted netlist against the schematic's ng, and the pieces of
+every resistor against the schematic's.
 
 The kit's netgen set-up drops ng, so LVS passes a device drawn with the right total width in the
 wrong number of fingers. Magic writes one device per finger: the fingers of a device are the
 extracted MOS that share its terminals, and there must be ng * m of them, each w / ng wide.
+LVS does not compare resistor bodies either, so each resistor piece must be drawn at the
+schematic's length and width.
 """
 
 import argparse
@@ -11,7 +14,8 @@ import sys
 from pathlib import Path
 
 MOS_MODELS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
-PASSIVE_MODELS = {"rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim"}
+RESISTOR_MODELS = {"rppd", "rsil", "rhigh"}
+PASSIVE_MODELS = {"cap_cmim", "cap_rfcmim"}
 DOT_COMMANDS = {".subckt", ".ends", ".param", ".end"}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
@@ -134,8 +138,16 @@ def mos(item, path, nodes):
     }
 
 
+def resistor(item, path, nodes):
+    """A resistor piece in the form of a MOS with no gate, whose ends are its drain and source."""
+    if len(nodes) != 3:
+        raise NetlistError(f"{item['where']}: {item['name']} has {len(nodes)} nodes, not 3")
+    first, second, body = nodes
+    return mos(item, path, [first, "", second, body])
+
+
 def flatten(subcircuits, top):
-    """MOS devices of a cell, nets named as signoff names them (x1/n becomes x1_n)."""
+    """MOS devices and resistor pieces of a cell, nets named as signoff names them (x1/n becomes x1_n)."""
     if top not in subcircuits:
         raise NetlistError(f"no subcircuit {top}")
     devices = []
@@ -164,6 +176,8 @@ def flatten(subcircuits, top):
                 walk(item["model"], dict(zip(ports, nodes)), prefix + instance + "_", path + item["name"] + "/", depth + 1)
             elif MOS_MODELS.match(item["model"]):
                 devices.append(mos(item, path, nodes))
+            elif item["model"] in RESISTOR_MODELS:
+                devices.append(resistor(item, path, nodes))
             elif item["model"] not in PASSIVE_MODELS:
                 raise NetlistError(f"{item['where']}: model {item['model']} is not known")
 
@@ -249,6 +263,10 @@ def fingers_agree(expected, drawn):
     return all(same_width(width, other) for other in drawn["finger_widths"])
 
 
+def counted(key):
+    return "ng" if MOS_MODELS.match(key[0]) else "pieces"
+
+
 def check(extracted, schematic_path, out=sys.stdout):
     """Prints one line a schematic device and returns the number of disagreements."""
     layout_cells = parse(extracted)
@@ -258,7 +276,7 @@ def check(extracted, schematic_path, out=sys.stdout):
     layout_devices, _ = flatten(layout_cells, top)
     schematic_devices, schematic_nets = flatten(parse(schematic_path), top)
     if not schematic_devices:
-        raise NetlistError(f"{schematic_path}: {top} holds no MOS")
+        raise NetlistError(f"{schematic_path}: {top} holds no MOS and no resistor")
     schematic = groups(schematic_devices)
     layout = groups(layout_devices)
 
@@ -267,7 +285,7 @@ def check(extracted, schematic_path, out=sys.stdout):
     if len(pairs) == len(schematic) == len(layout):
         for key, candidate in pairs.items():
             expected = schematic[key]
-            print(f"{'/'.join(expected['names']):40s} ng {expected['fingers']:3d}  drawn {layout[candidate]['fingers']:3d}", file=out)
+            print(f"{'/'.join(expected['names']):40s} {counted(key)} {expected['fingers']:3d}  drawn {layout[candidate]['fingers']:3d}", file=out)
         print(f"fingers: {len(pairs)} devices of {top} agree with the schematic", file=out)
         return 0
 
@@ -276,13 +294,13 @@ def check(extracted, schematic_path, out=sys.stdout):
     for key, expected in schematic.items():
         names = "/".join(expected["names"])
         if key not in pairs:
-            print(f"{names:40s} ng {expected['fingers']:3d}  no drawn device of its nets and width", file=out)
+            print(f"{names:40s} {counted(key)} {expected['fingers']:3d}  no drawn device of its nets and width", file=out)
             failures += 1
             continue
         drawn = layout[pairs[key]]
         verdict = "ok" if fingers_agree(expected, drawn) else "WRONG"
         widths = ", ".join(sorted({f"{width * 1e6:.3g}u" for width in drawn["finger_widths"]}))
-        print(f"{names:40s} ng {expected['fingers']:3d}  drawn {drawn['fingers']:3d} of {widths}  {verdict}", file=out)
+        print(f"{names:40s} {counted(key)} {expected['fingers']:3d}  drawn {drawn['fingers']:3d} of {widths}  {verdict}", file=out)
         failures += verdict != "ok"
     spare = [layout[key] for key in layout if key not in pairs.values()]
     for drawn in spare:

@@ -69,3 +69,18 @@ def test_missing_or_garbled_report_fails(tmp_path):
     report.write_text('{"figures": ')
     with pytest.raises(area.AreaError):
         area.drawn_area(report)
+
+
+def test_filters_are_found_by_their_cell():
+    macro = ("xcore vdd vss en pd pd_b ion_ref ion_vb wavmir_core\n"
+             "xfgn vgn_raw vgn vss vss wavmir_filter_n\n"
+             "xfbp vbp_raw vbp vdd vss wavmir_filter_p\n")
+    assert area.filters(macro) == [("xfgn", "wavmir_filter_n"), ("xfbp", "wavmir_filter_p")]
+
+
+def test_drawn_area_is_read_for_the_cell_named(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text('{"figures": {"wavmir_filter_n.area_um2": 1687.5, "wavmir_nbank.area_um2": 21423.5}}')
+    assert area.drawn_area(report, "wavmir_filter_n") == pytest.approx(1687.5e-12)
+    with pytest.raises(area.AreaError):
+        area.drawn_area(report, "wavmir_filter_p")

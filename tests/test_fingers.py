@@ -3,6 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 import fingers
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,7 +21,7 @@ def run(extracted):
 def test_matching_fingers_pass():
     code, out, _ = run(CASES / "fingers_extracted_good.spice")
     assert code == 0, out
-    assert "5 devices of bank agree" in out
+    assert "6 devices of bank agree" in out
 
 
 def test_a_device_in_one_wide_finger_fails():
@@ -41,9 +43,9 @@ def test_a_missing_netlist_is_no_pass(tmp_path):
     assert "cannot check" in err
 
 
-def test_shorted_dummies_and_passives_are_left_out():
+def test_shorted_dummies_are_left_out_and_a_resistor_is_one_piece():
     layout = fingers.groups(fingers.flatten(fingers.parse(CASES / "fingers_extracted_good.spice"), "bank")[0])
-    assert sum(group["fingers"] for group in layout.values()) == 5 + 2 + 5 + 2 + 1
+    assert sum(group["fingers"] for group in layout.values()) == 5 + 2 + 5 + 2 + 1 + 1
 
 
 def test_continuation_lines_and_hierarchy_are_read():
@@ -60,3 +62,39 @@ def test_a_missing_layout_device_fails(tmp_path):
     out = io.StringIO()
     assert fingers.check(trimmed, SCHEMATIC, out) == 1
     assert "XMpull" in out.getvalue() and "no drawn device" in out.getvalue()
+
+
+FILTER = CASES / "fingers_filter_schematic.spice"
+FILTER_DRAWN = CASES / "fingers_filter_extracted.spice"
+
+
+def test_resistor_pieces_of_the_schematic_pass():
+    out = io.StringIO()
+    assert fingers.check(FILTER_DRAWN, FILTER, out) == 0
+    assert "3 devices of filter agree" in out.getvalue()
+    assert out.getvalue().count("pieces   1  drawn   1") == 3
+
+
+def test_a_resistor_drawn_in_fewer_pieces_fails(tmp_path):
+    text = FILTER_DRAWN.read_text().replace("X2 b net_n0_25_n16_34 vss rppd l=31.82u", "X2 b net_n1_87_15_91 vss rppd l=63.64u")
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("X1 ")) + "\n"
+    drawn = tmp_path / "two_pieces.spice"
+    drawn.write_text(text)
+    out = io.StringIO()
+    assert fingers.check(drawn, FILTER, out) >= 1
+    assert "FAIL" in out.getvalue() and "no drawn device" in out.getvalue()
+
+
+def test_a_piece_of_the_wrong_length_fails(tmp_path):
+    drawn = tmp_path / "long_piece.spice"
+    drawn.write_text(FILTER_DRAWN.read_text().replace("X3 net_n1_87_15_91 a vss rppd l=31.82u", "X3 net_n1_87_15_91 a vss rppd l=32.5u"))
+    out = io.StringIO()
+    assert fingers.check(drawn, FILTER, out) >= 1
+    assert "FAIL" in out.getvalue()
+
+
+def test_a_piece_with_no_length_is_no_pass(tmp_path):
+    drawn = tmp_path / "no_length.spice"
+    drawn.write_text(FILTER_DRAWN.read_text().replace("vss rppd l=31.82u w=0.5u", "vss rppd w=0.5u", 1))
+    with pytest.raises(fingers.NetlistError):
+        fingers.check(drawn, FILTER, io.StringIO())

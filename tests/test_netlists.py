@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["wavmir_core", "wavmir_nbank", "wavmir_psrc", "wavmir_filter"]
-OWN = {"wavmir_core", "wavmir_nbank", "wavmir_vbgen", "wavmir_sinks", "wavmir_psrc", "wavmir_filter"}
+CELLS = ["wavmir_core", "wavmir_nbank", "wavmir_psrc", "wavmir_filter_n", "wavmir_filter_p"]
+OWN = {"wavmir_core", "wavmir_nbank", "wavmir_vbgen", "wavmir_sinks", "wavmir_psrc", "wavmir_filter_n", "wavmir_filter_p"}
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 
 

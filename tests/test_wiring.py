@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -59,7 +58,7 @@ def test_probed_copy_holds_the_two_ammeters():
 
 
 def test_a_changed_filter_is_seen(tmp_path):
-    text = re.sub(r"r_len=(\d+)u", r"r_len=\g<1>1u", (ROOT / "benches/wavmir_probed.spice").read_text(), count=1)
+    text = (ROOT / "benches/wavmir_probed.spice").read_text().replace("wavmir_filter_n", "wavmir_filter_p", 1)
     changed = tmp_path / "probed.spice"
     changed.write_text(text)
     _, macro = subckt_lines(ROOT / "spice/wavmir.spice", "wavmir")

@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname r_len=@r_len c_side=@c_side"
-template="name=x1 r_len=100u c_side=20u"
+format="@name @pinlist @symname"
+template="name=x1"
 }
 V {}
 S {}

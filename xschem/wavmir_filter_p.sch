@@ -1,0 +1,32 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {R1 to R4: 245 um of rppd at 0.5 um wide, about 125 kohm at tt. the eight source bottoms
+leak 0.86 nA into vgp at fast_hot, so this keeps the offset near 0.1 mV. it is drawn as
+four straight pieces joined on metal. the three joins add six heads (about 420 ohm), so the
+pieces are 0.8 um shorter in all, and four of 61.05 um come within 0.02% of one 245 um rppd} 20 -460 0 0 0.2 0.2 {}
+T {C1: 72 um square cap_cmim, about 7.8 pF to vdd, which ties vgp and vbp to vdd at 20 MHz
+(line time constant about 1.4 us at tt, 1.8 us at slow_cold). top plate on b, so the
+bottom plate's substrate capacitance lands on the rail} 400 -280 0 0 0.2 0.2 {}
+C {iopin.sym} 40 -360 0 1 {name=p1 lab=a}
+C {iopin.sym} 40 -330 0 1 {name=p2 lab=b}
+C {iopin.sym} 40 -300 0 1 {name=p3 lab=rail}
+C {iopin.sym} 40 -270 0 1 {name=p4 lab=vss}
+C {sg13g2_pr/rppd.sym} 100 -180 0 0 {name=R1 w=0.5e-6 l=61.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -210 0 0 {name=p5 lab=a}
+C {lab_pin.sym} 100 -150 0 0 {name=p6 lab=join1}
+C {sg13g2_pr/rppd.sym} 180 -180 0 0 {name=R2 w=0.5e-6 l=61.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 180 -150 0 0 {name=p7 lab=join1}
+C {lab_pin.sym} 180 -210 0 0 {name=p8 lab=join2}
+C {sg13g2_pr/rppd.sym} 260 -180 0 0 {name=R3 w=0.5e-6 l=61.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 -210 0 0 {name=p9 lab=join2}
+C {lab_pin.sym} 260 -150 0 0 {name=p10 lab=join3}
+C {sg13g2_pr/rppd.sym} 340 -180 0 0 {name=R4 w=0.5e-6 l=61.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 -150 0 0 {name=p11 lab=join3}
+C {lab_pin.sym} 340 -210 0 0 {name=p12 lab=b}
+C {sg13g2_pr/cap_cmim.sym} 500 -180 0 0 {name=C1 model=cap_cmim w=72e-6 l=72e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 -210 0 0 {name=p13 lab=b}
+C {lab_pin.sym} 500 -150 0 0 {name=p14 lab=rail}

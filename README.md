@@ -6,6 +6,8 @@ The cascodes are biased wide-swing. Each mirror has a VB diode of the cascodes' 
 
 The bank (wavmir_nbank) is drawn by layout/wavmir_nbank.tcl on the kit's Magic generators. Its twenty bottoms lie in one row of one orientation, each sink's two units point-symmetric about the reference at the centre, with single-finger dummies at the ends. Each sink's two cascodes sit side by side at its own pin, and every bottom's source climbs to a topmetal1 plate through an identical via stack, which holds the worst source difference between a sink unit and the reference to 29 uV at slow_hot and fast_hot (arithmetic in the script's comments). The bank covers 21424 um2 (doc/wavmir_nbank.png).
 
+The four gate-line filters are two drawn cells of fixed sizes, wavmir_filter_n on vgn and vbn (capacitor to vss) and wavmir_filter_p on vgp and vbp (capacitor to vdd), both drawn by layout/wavmir_filters.tcl. Each rppd is split into straight kit resistors joined on metal2, three of 31.82 um in wavmir_filter_n and four of 61.05 um in wavmir_filter_p, which come within 0.02% of one 96 um or 245 um resistor once the heads of the joins are counted. The resistors run under the cap_cmim (36 um and 72 um square), whose Metal5 bottom plate lies on the rail and shields them.
+
 ```
  en ─┐           ion_ref, ion_vb                  iop_ref, iop_vb
      ▼          (10 uA each, from vdd)           (10 uA each, to vss)
@@ -94,7 +96,7 @@ make setup sim      # the function bench at tt, printing every output current
 make setup check    # pytest, the layout checks, then signoff run on every configuration in signoff/
 ```
 
-`make setup` makes a Python virtual environment in .venv with numpy, scipy, pytest, matplotlib and klayout. `make netlists` writes build/netlists/ from the xschem schematics, `make layout` draws the bank into build/layout/, `make layout-rules` measures LU.b and the wide-metal spacing on it, `make fingers` compares its extracted finger counts with the schematic's ng, and `make signoff` runs `signoff run` on each configuration. `make model` compiles the Verilog-A model with OpenVAF into build/model/. `make crossings`, `make rcx`, `make model-record`, `make psrr` and `make core-spread` run outside CI and rewrite their pages in doc/, and `make plots` redraws the datasheet's plots. signoff/pending lists the items not met yet, with their reasons, and is empty.
+`make setup` makes a Python virtual environment in .venv with numpy, scipy, pytest, matplotlib and klayout. `make netlists` writes build/netlists/ from the xschem schematics, `make layout` draws the bank and the two filter cells into build/layout/, `make layout-rules` measures LU.b and the wide-metal spacing on each, `make fingers` compares their extracted finger counts and resistor pieces with the schematic's, and `make signoff` runs `signoff run` on each configuration. `make model` compiles the Verilog-A model with OpenVAF into build/model/. `make crossings`, `make rcx`, `make model-record`, `make psrr` and `make core-spread` run outside CI and rewrite their pages in doc/, and `make plots` redraws the datasheet's plots. signoff/pending lists the items not met yet, with their reasons, and is empty.
 
 ## Tools
 
@@ -115,7 +117,7 @@ make setup check    # pytest, the layout checks, then signoff run on every confi
 | xschem/ | leaf schematics and symbols. The schematics and symbols of wavmir_core and wavmir_psrc, and the schematic of wavmir_sinks, are written by the scripts beside them (wavmir_core_gen.py, wavmir_psrc_gen.py, wavmir_sinks_gen.py) and say so. The others are drawn by hand |
 | spice/wavmir.spice | the macro, hand-written |
 | model/wavmir.va | the Verilog-A model, hand-written |
-| layout/ | the Magic script of wavmir_nbank, the EXTBlock fix-up of its GDS and the picture script |
+| layout/ | the Magic scripts of wavmir_nbank and of the two filter cells, the shared drawing procedures, the EXTBlock fix-up of their GDS and the picture script |
 | benches/ | ngspice decks, the next-stage loads and a copy of the macro with ammeters in the two reference feeds and replica devices for the margins |
 | scripts/ | ngspice batch runs and raw-file reader, the reader of what signoff sim prints, measurements, bench post-processing, the loop-gain bench, the model testbench and its fitter, the finger-count check, the LU.b and wide-metal measure, the area estimate, the plots, and the crossings, resistance-extraction, model, supply-rejection and core-spread records |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
