@@ -401,7 +401,7 @@ Every testbench loads each output with a model of its next stage (benches/loads.
 Area
 ----
 
-The drawn bank measures 21424 um2, the area that ``signoff run signoff/wavmir_nbank.toml`` reports for its layout at commit b3f2bfe (doc/wavmir_nbank.png). The core, the source mirror and the filters are not drawn yet, so their areas are estimates by ``scripts/area.py``, which reads the bank's area from that report. It sums each block's device area (W times L of every MOS and rppd) and multiplies it by the layout density of the drawn bank, 4.34 um2 of layout for each um2 of device, and adds each MIM capacitor's plate with a 1.5 um ring.
+The drawn bank measures 21424 um2, the area that ``signoff run signoff/wavmir_nbank.toml`` reports for its layout at commit b3f2bfe (doc/wavmir_nbank.png). The filter cells are drawn too, and ``signoff run signoff/wavmir_filter_n.toml --only drc,lvs`` and its wavmir_filter_p counterpart report 1688 um2 and 5746 um2 at commit dc5e316. The core and the source mirror are not drawn yet, so their areas are estimates by ``scripts/area.py``, which reads the drawn areas from those reports. It sums each block's device area (W times L of every MOS and rppd) and multiplies it by the layout density of the drawn bank, 4.34 um2 of layout for each um2 of device, and adds each MIM capacitor's plate with a 1.5 um ring.
 
 .. list-table::
    :header-rows: 1
@@ -423,17 +423,17 @@ The drawn bank measures 21424 um2, the area that ``signoff run signoff/wavmir_nb
      - 958
      - 6178
      - estimated
-   * - Filters of vgn and vbn, 36 um capacitors
+   * - Filters of vgn and vbn, two wavmir_filter_n
      - 96
-     - 3458
-     - estimated
-   * - Filters of vgp and vbp, 72 um capacitors
+     - 3375
+     - drawn, measured
+   * - Filters of vgp and vbp, two wavmir_filter_p
      - 244
-     - 12312
-     - estimated
+     - 11491
+     - drawn, measured
    * - Total
      -
-     - 53232
+     - 52328
      - estimated
 
 Behavioural model

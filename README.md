@@ -71,6 +71,13 @@ The same run prints these measured figures, with limits of the project's own whe
 
 `signoff run signoff/wavmir_nbank.toml` at the same commit judges the drawn bank alone: zero DRC errors in the kit's deck, an LVS match, the sink row at 0.400% worst (tt) on the extracted bank, and the planted layout fault caught by LVS. One resistance extraction of the bank outside CI (`make rcx`) gives a sink error of 0.384% at slow_hot and 0.398% at fast_hot, against 0.391% and 0.381% from the capacitance-only extraction (doc/rc_extraction.rst). The short benches were also run at 60 crossings of process, temperature, supply and resistor corner outside CI (`make crossings`), where every row that holds at every corner holds at every crossing; the record and its figures are in doc/crossings.rst.
 
+The filter cells are judged alone by their own configurations, each with its one row on the extracted cell and the rest of the macro as schematics. At commit dc5e316 both have zero DRC errors and an LVS match (`signoff run signoff/wavmir_filter_n.toml --only drc,lvs` and the same for wavmir_filter_p), and `signoff sim` of each row at each corner gives the figures below. With the schematic of wavmir_filter_p in place of its extraction, the ripple at slow_cold is 0.484%. The extraction adds 11.4 fF from b to vss, which matches the fringe that Magic's tables give the topmetal1 edge of the top plate, and 5.6 fF from b to the rail.
+
+| Row | Extracted cell | Limit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|---|
+| Source ripple, 50 mV at 20 MHz on VDD | wavmir_filter_p | at most 1% | 0.341% | 0.534% | 0.278% | 0.247% |
+| Settling after en rises | wavmir_filter_n | at most 20 us | 9.58 us | 11.8 us | 8.50 us | 7.75 us |
+
 The Verilog-A model (model/wavmir.va) is fitted at each corner by the model testbench from runs of the blocks alone and held to the whole macro on transistors. Through the model, `make model-record` sweeps every output over the supply and temperature ranges at each corner, with transistor checks at three points of each (worst 0.48%, doc/model_record.rst). On transistors, `make psrr` records the sources' response to VDD from 1 kHz to 100 MHz beside the ripple row (doc/psrr.rst), and `make core-spread` the core current over 200 mismatch samples at tt, 1.19% sigma (doc/core_spread.rst). The model record ran at commit 1c56d5a and the other two at commit 92d0950.
 
 The datasheet, doc/datasheet.rst, gives the electrical characteristics with minimum, typical and maximum over the corners, the absolute core current spread, the bias of the cascodes, area, timing and what is not covered. Its plots (doc/sink_iv.png, doc/source_ripple.png, doc/startup_enable.png) are drawn by `make plots` from the raw files of the last signoff run, and doc/psrr.png by `make psrr`.
