@@ -1,5 +1,5 @@
 CELLS := wavmir_core wavmir_nbank wavmir_psrc wavmir_filter
-DRAWN := wavmir_nbank
+DRAWN := wavmir_nbank wavmir_psrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := .venv

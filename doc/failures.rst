@@ -97,3 +97,13 @@ Model output resistance fitted below zero
 -----------------------------------------
 
 The first fit of an output took its saturated current, output conductance, knee and knee sharpness together, with a knee x/(1+x^s)^(1/s). The flat part of a real cascode output bends slightly (its slope at 0.4 V is about twice that at 1.2 V), and a soft knee's power-law tail took up that bend, so the fitted conductance of the sources at tt came out at -4.6e-8 S. The knee is now tanh(x^s)^(1/s), whose tail dies out exponentially, the line is fitted to the sweep above 0.4 V alone and the knee to the sweep below it, in turns, and every fitted conductance at the four locked corners is positive (``signoff sim signoff/wavmir.toml model`` at commit 5c45351).
+
+shift_low on vdd in the first drawn source mirror
+-------------------------------------------------
+
+The first LVS run of the drawn wavmir_psrc found shift_low merged with vdd. The metal3 line that takes the shift_low pull-up's drain to the follower's source crossed the stack that ties the pull-ups' n-well to the topmetal1 patch, and that stack carries a pad on every metal. The tie strip and its stack were moved 0.9 um up, clear of the line.
+
+Kicker contacts under the metal1 minimum area
+---------------------------------------------
+
+The kit's generator draws the 0.3 um wide kicker (Nkick) with source and drain contacts whose metal1 is about 0.06 um2, under the 0.09 um2 minimum (M1.d), and the unused upper gate contact of the single-finger sink switch is short of it too. Magic's check found both. The script pads them with metal1, outwards from the gate.

@@ -70,3 +70,62 @@ proc contacts {l nf} {
     }
     return $positions
 }
+
+# pmos of the kit, w per finger like nmos. further generator options (topc 0 and the like) follow nf.
+proc pmos {name x y orient w l nf args} {
+    device $name $x $y $orient sg13_lv_pmos w $w l $l nf $nf conn_gates [expr {$nf > 1}] viagate 0 {*}$args
+}
+
+# n-well tie, 0.8 um wide like tie, inside a well that the caller paints
+proc ntie {x1 y1 x2 y2} {
+    rect ntap $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    rect ntapc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+
+# x of each role in a row at pitch, the middle one on x = 0
+proc row_x {roles pitch} {
+    set middle [expr {([llength $roles] - 1) / 2.0}]
+    set positions {}
+    for {set index 0} {$index < [llength $roles]} {incr index} {
+        dict set positions [lindex $roles $index] [expr {($index - $middle) * $pitch}]
+    }
+    return $positions
+}
+
+# metal3 tracks stacked upwards from y with 0.5 um between them, as net -> {centre width}
+proc channel {tracks y} {
+    set channel {}
+    foreach {net width} $tracks {
+        dict set channel $net [list [expr {$y + $width / 2.0}] $width]
+        set y [expr {$y + $width + 0.5}]
+    }
+    return $channel
+}
+
+# each track drawn between its outermost connections, given as net -> xs
+proc draw_channel {channel ends} {
+    dict for {net xs} $ends {
+        lassign [dict get $channel $net] y width
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        rect m3 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+    }
+}
+
+# the top cell's .mag files and gds, written into the working folder
+proc write_cell {cell} {
+    catch {cellname delete (UNNAMED)}
+    select top cell
+    writeall force
+    gds write $cell.gds
+}
+
+# runs a script's build procedure and quits, or exits 1 with the reason
+proc draw {cell} {
+    if {[catch build message]} {
+        puts stderr "$cell.tcl: $message"
+        exit 1
+    }
+    quit -noprompt
+}

@@ -77,13 +77,6 @@ for k in range(4):
 text(300, -340, "unit bottom: 70 um2 at about 0.08 V overdrive, in 10 um fingers because wider pmos fingers raise vth")
 text(300, -320, "unit cascode: narrow and short, to keep each source under 10 fF to the vdd-following nets")
 
-# wire load estimates
-for k, (net, c) in enumerate([("vgp", "10f"), ("vbp", "10f")] + [(f"isrc{i}", "2f") for i in range(4)]):
-    x = 300 + 160 * k
-    body.append(f"C {{capa.sym}} {x} -40 0 0 {{name=Cwire{k} m=1 value={c}}}")
-    label(x, -70, net, True); label(x, -10, "vss", True)
-text(300, 20, "wire load estimates")
-
 sch = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n" + "\n".join(body) + "\n"
 (OUT / "wavmir_psrc.sch").write_text(sch)
 
