@@ -6,6 +6,7 @@ import pytest
 import rcx
 
 CASES = Path(__file__).resolve().parent / "cases"
+BANK, SOURCES = rcx.BLOCKS
 
 
 def sample(name):
@@ -13,30 +14,60 @@ def sample(name):
 
 
 def facts(**changes):
-    return {"commit": "0123abc", "changes": [], "signoff": "signoff 1.6c", "limit": 1.0, "resistors": 1843} | changes
+    return {"commit": "0123abc", "changes": [], "signoff": "signoff 1.6c"} | changes
 
 
-def test_config_adds_resistance_to_the_bank_alone():
-    table = tomllib.loads(rcx.config_text())
-    assert table["include"] == "signoff/wavmir_nbank.toml"
-    assert table["cell"] == [{"name": "wavmir_nbank", "parasitics": "rc"}]
-    assert table["name"] != "wavmir_nbank"
+def block_facts(**changes):
+    return {"limit": 1.0, "resistors": 1843} | changes
 
 
-def test_row_limit_comes_from_the_locked_limits():
-    assert rcx.row_limit() == 1.0
+def test_blocks_are_the_bank_and_the_source_mirror():
+    assert [block.cell for block in rcx.BLOCKS] == ["wavmir_nbank", "wavmir_psrc"]
 
 
-def test_parser_reads_both_corners():
-    results = rcx.parse(sample("rcx_sim_met.txt"))
+@pytest.mark.parametrize("block", rcx.BLOCKS, ids=lambda block: block.cell)
+def test_config_adds_resistance_to_its_block_alone(block):
+    table = tomllib.loads(rcx.config_text(block, True))
+    assert table["include"] == block.config
+    assert table["cell"] == [{"name": block.cell, "parasitics": "rc"}]
+    assert table["name"] != block.cell
+    capacitance = tomllib.loads(rcx.config_text(block, False))
+    assert capacitance["include"] == block.config
+    assert "cell" not in capacitance
+    assert capacitance["name"] != table["name"]
+
+
+def test_source_configs_add_the_source_compliance_testbench():
+    for resistance in (True, False):
+        table = tomllib.loads(rcx.config_text(SOURCES, resistance))
+        assert table["bench"] == [{"name": "source_compliance", "deck": "benches/source_compliance.sp",
+                                   "post": "python3 scripts/post.py source_compliance"}]
+    assert "bench" not in tomllib.loads(rcx.config_text(BANK, True))
+
+
+def test_row_limits_come_from_the_locked_limits():
+    assert rcx.row_limit(BANK) == 1.0
+    assert rcx.row_limit(SOURCES) == 1.0
+
+
+def test_parser_reads_both_corners_of_each_block():
+    results = rcx.parse(BANK, sample("rcx_sim_met.txt"))
     assert list(results) == ["slow_hot", "fast_hot"]
     assert results["slow_hot"].figures == {"sink_error_pct": "0.3777", "core_ua": "15.21", "sink_edge_v": "0.3427"}
     assert results["fast_hot"].figures["sink_error_pct"] == "0.4054"
+    results = rcx.parse(SOURCES, sample("rcx_source_sim_met.txt"))
+    assert results["slow_hot"].figures == {"source_error_pct": "0.4412", "core_ua": "15.14"}
+    assert results["fast_hot"].figures["source_error_pct"] == "0.2635"
     assert not any(result.failure for result in results.values())
 
 
+def test_the_other_blocks_testbench_is_not_read():
+    with pytest.raises(rcx.ParseError, match="not asked for"):
+        rcx.parse(SOURCES, sample("rcx_sim_met.txt"))
+
+
 def test_a_failed_corner_keeps_its_reason():
-    results = rcx.read_run(1, sample("rcx_sim_failed.txt"), "")
+    results = rcx.read_run(BANK, 1, sample("rcx_sim_failed.txt"), "")
     assert results["slow_hot"].failure.startswith("ngspice: Error: Transient op failed")
     assert not results["fast_hot"].failure
 
@@ -44,39 +75,63 @@ def test_a_failed_corner_keeps_its_reason():
 def test_a_missing_corner_fails_both():
     text = "compliance slow_hot: sink_error_pct=0.3777, core_ua=15.21, sink_edge_v=0.3427\n"
     with pytest.raises(rcx.ParseError, match="fast_hot"):
-        rcx.parse(text)
-    results = rcx.read_run(2, text, "Traceback\nKeyError: 'x'")
+        rcx.parse(BANK, text)
+    results = rcx.read_run(BANK, 2, text, "Traceback\nKeyError: 'x'")
     assert all("fast_hot" in result.failure and "exited 2" in result.failure for result in results.values())
 
 
 def test_a_corner_printed_twice_is_not_read():
     text = sample("rcx_sim_met.txt")
     with pytest.raises(rcx.ParseError, match="twice"):
-        rcx.parse(text + text.splitlines()[0] + "\n")
+        rcx.parse(BANK, text + text.splitlines()[0] + "\n")
 
 
-def test_a_sink_error_that_is_no_number_fails():
+def test_an_error_that_is_no_number_fails():
     text = sample("rcx_sim_met.txt").replace("sink_error_pct=0.3777", "sink_error_pct=nan")
-    results = rcx.read_run(0, text, "")
+    results = rcx.read_run(BANK, 0, text, "")
     assert "no number for sink_error_pct" in results["slow_hot"].failure
     assert not results["fast_hot"].failure
+    text = sample("rcx_source_sim_met.txt").replace("source_error_pct=0.2635, ", "")
+    results = rcx.read_run(SOURCES, 0, text, "")
+    assert "no number for source_error_pct" in results["fast_hot"].failure
+
+
+def sections(source_text):
+    bank = rcx.parse(BANK, sample("rcx_sim_met.txt"))
+    bank_c = rcx.parse(BANK, sample("rcx_sim_met.txt").replace("0.4054", "0.3887"))
+    sources = rcx.parse(SOURCES, source_text)
+    sources_c = rcx.parse(SOURCES, sample("rcx_source_sim_met.txt").replace("0.4412", "0.4398"))
+    return [(BANK, bank, bank_c, block_facts()), (SOURCES, sources, sources_c, block_facts(resistors=412))]
 
 
 def test_page_of_a_met_run():
-    rc = rcx.parse(sample("rcx_sim_met.txt"))
-    capacitance = rcx.parse(sample("rcx_sim_met.txt").replace("0.4054", "0.3887"))
-    text = rcx.page(rc, capacitance, facts(changes=["Makefile", "scripts/rcx.py"]))
+    text = rcx.page(sections(sample("rcx_source_sim_met.txt")), facts(changes=["Makefile", "scripts/rcx.py"]))
     assert text.startswith(".. generated by scripts/rcx.py")
     assert "commit 0123abc" in text and "not clean (2 files differed from it)" in text
+    assert "vss or vgn_raw in the bank; vdd or vgp_raw in the source mirror" in text
+    assert text.index("wavmir_nbank, compliance testbench") < text.index("wavmir_psrc, source_compliance testbench")
     assert "fast_hot 0.4054             0.3887" in text
-    assert "meets it, with 0.4054% at fast_hot" in text
-    assert "1843 wire resistors" in text
+    assert "slow_hot 0.4412               0.4398" in text
+    assert "bank meets it, with 0.4054% at fast_hot" in text
+    assert "source mirror meets it, with 0.4412% at slow_hot" in text
+    assert "1843 wire resistors" in text and "412 wire resistors" in text
+
+
+def test_page_picks_the_worst_corner_in_either_order():
+    swapped = sample("rcx_source_sim_met.txt").replace("0.4412", "x").replace("0.2635", "0.4412").replace("x", "0.2635")
+    text = rcx.page(sections(swapped), facts())
+    assert "source mirror meets it, with 0.4412% at fast_hot" in text
+
+
+def test_page_of_a_missed_row():
+    text = rcx.page(sections(sample("rcx_source_sim_met.txt").replace("0.4412", "1.2031")), facts())
+    assert "source mirror misses it, with 1.2031% at slow_hot" in text
 
 
 def test_page_of_a_failed_run_gives_the_reason():
-    rc = rcx.read_run(1, sample("rcx_sim_failed.txt"), "")
-    capacitance = rcx.parse(sample("rcx_sim_met.txt"))
-    text = rcx.page(rc, capacitance, facts(resistors=None))
+    rc = rcx.read_run(BANK, 1, sample("rcx_sim_failed.txt"), "")
+    capacitance = rcx.parse(BANK, sample("rcx_sim_met.txt"))
+    text = rcx.page([(BANK, rc, capacitance, block_facts(resistors=None))], facts())
     assert "was clean." in text
     assert "could not be simulated at slow_hot" in text
     assert "The resistance run at slow_hot failed: ngspice: Error: Transient op failed" in text
