@@ -1,5 +1,5 @@
 CELLS := wavmir_core wavmir_nbank wavmir_psrc wavmir_filter_n wavmir_filter_p
-DRAWN := wavmir_nbank wavmir_filter_n wavmir_filter_p
+DRAWN := wavmir_nbank wavmir_psrc wavmir_filter_n wavmir_filter_p
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := .venv

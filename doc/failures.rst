@@ -102,3 +102,13 @@ Finger check on the filter cells
 --------------------------------
 
 Once the filter cells were drawn, ``make fingers`` stopped at wavmir_filter_n, because the finger check refused a cell with no MOS. LVS does not compare resistor bodies, so a filter resistor drawn in fewer pieces or at another length would also pass it unseen. The check now pairs every resistor piece of the schematic with an extracted one of the same length, width and nets, and passes on both filter cells with three and four pieces.
+
+shift_low on vdd in the first drawn source mirror
+-------------------------------------------------
+
+The first LVS run of the drawn wavmir_psrc found shift_low merged with vdd. The metal3 line that takes the shift_low pull-up's drain to the follower's source crossed the stack that ties the pull-ups' n-well to the topmetal1 patch, and that stack carries a pad on every metal. The tie strip and its stack were moved 0.9 um up, clear of the line.
+
+Kicker contacts under the metal1 minimum area
+---------------------------------------------
+
+The kit's generator draws the 0.3 um wide kicker (Nkick) with source and drain contacts whose metal1 is about 0.06 um2, under the 0.09 um2 minimum (M1.d), and the unused upper gate contact of the single-finger sink switch is short of it too. Magic's check found both. The script pads them with metal1, outwards from the gate.
