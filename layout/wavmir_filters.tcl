@@ -63,10 +63,7 @@ proc filter {cell pieces length side} {
     rect m1 [expr {$x - 0.2}] -$edge [expr {$x + 0.2}] -$ring
     pin vss m1 [expr {$x - 0.2}] -$edge [expr {$x + 0.2}] [expr {1.0 - $edge}]
 
-    catch {cellname delete (UNNAMED)}
-    select top cell
-    writeall force
-    gds write $cell.gds
+    write_cell $cell
 }
 
 proc build {} {
@@ -75,8 +72,4 @@ proc build {} {
     filter wavmir_filter_p 4 61.05 72
 }
 
-if {[catch build message]} {
-    puts stderr "wavmir_filters.tcl: $message"
-    exit 1
-}
-quit -noprompt
+draw wavmir_filters

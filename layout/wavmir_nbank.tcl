@@ -421,14 +421,7 @@ proc build {} {
         name_net xsinks_$net m3 [expr {$x + 2.0}] [expr {$y - 0.2}] [expr {$x + 2.5}] [expr {$y + 0.2}]
     }
 
-    catch {cellname delete (UNNAMED)}
-    select top cell
-    writeall force
-    gds write wavmir_nbank.gds
+    write_cell wavmir_nbank
 }
 
-if {[catch build message]} {
-    puts stderr "wavmir_nbank.tcl: $message"
-    exit 1
-}
-quit -noprompt
+draw wavmir_nbank

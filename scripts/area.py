@@ -11,8 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build/netlists"
 MACRO = ROOT / "spice/wavmir.spice"
 BANK = "wavmir_nbank"
+DRAWN = (BANK, "wavmir_psrc")
 REPORTS = ROOT / "build/signoff"
-UNDRAWN = ("wavmir_core", "wavmir_psrc")
+UNDRAWN = ("wavmir_core",)
 
 # a MIM capacitor takes its plate and a ring of about 1.5 um
 CAP_RING_UM = 1.5
@@ -124,7 +125,7 @@ def estimate(cells, macro_text, drawn):
     bank_device, _ = areas(cells, BANK)
     bank_caps = cap_footprint(cells, BANK)
     density = (drawn[BANK] - bank_caps) / bank_device
-    rows = [(BANK, bank_device, drawn[BANK], "drawn, measured by signoff")]
+    rows = [(name, areas(cells, name)[0], drawn[name], "drawn, measured by signoff") for name in DRAWN]
     for name in UNDRAWN:
         device, _ = areas(cells, name)
         rows.append((name, device, device * density + cap_footprint(cells, name), "estimated"))
@@ -140,7 +141,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     macro = MACRO.read_text()
-    drawn_cells = [BANK, *sorted({cell for _, cell in filters(macro)})]
+    drawn_cells = [*DRAWN, *sorted({cell for _, cell in filters(macro)})]
     text = "\n".join((NETLISTS / f"{name}.spice").read_text() for name in (*drawn_cells, *UNDRAWN))
     drawn = {cell: drawn_area(REPORTS / cell / "report.json", cell) for cell in drawn_cells}
     density, rows = estimate(subcircuits(text), macro, drawn)
