@@ -1,18 +1,8 @@
 * wavmir supply ripple: 50 mV at 20 MHz on the supply from 25 us, en driven from the rippled supply
 
-.include benches/wavmir_probed.spice
-.include benches/loads.spice
+.param ripple_frequency=20meg
+.include benches/ripple_setup.sp
 
-vramp ramp 0 pwl(0 0 1u {vdd})
-vsupply supply ramp sin(0 0.05 20meg 25u)
-rsupply supply vdd 1
-vload vload ramp sin(0 0.05 20meg 25u)
-renable supply en 1k
-
-xdut vdd 0 en isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 wavmir_probed
-xload vload isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 loaded_outputs
-
-.options method=gear reltol=1e-4
 .control
 save v(vdd) i(v.xdut.vion_ref) i(v.xload.vsrc0) i(v.xload.vsrc1) i(v.xload.vsrc2) i(v.xload.vsrc3)
 tran 1n 40u 0 2.5n

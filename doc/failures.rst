@@ -97,3 +97,13 @@ Model output resistance fitted below zero
 -----------------------------------------
 
 The first fit of an output took its saturated current, output conductance, knee and knee sharpness together, with a knee x/(1+x^s)^(1/s). The flat part of a real cascode output bends slightly (its slope at 0.4 V is about twice that at 1.2 V), and a soft knee's power-law tail took up that bend, so the fitted conductance of the sources at tt came out at -4.6e-8 S. The knee is now tanh(x^s)^(1/s), whose tail dies out exponentially, the line is fitted to the sweep above 0.4 V alone and the knee to the sweep below it, in turns, and every fitted conductance at the four locked corners is positive (``signoff sim signoff/wavmir.toml model`` at commit 5c45351).
+
+Cascode bulk held still to find the junction
+--------------------------------------------
+
+To set the output cascodes' drain junction apart in the sources' supply response, their bulk was first moved to a node held still at AC. The response then rose at every frequency, by 6 dB at 1 kHz at slow_cold, because the body effect carries the supply into the cascode once its bulk no longer moves with its source. The junction is now removed by a capacitor of minus the model's cjd from each output to the cascodes' bulk, and the overlap by minus cgdol to vbp (benches/records/psrr_paths.sp).
+
+Ripple row at 40 MHz as a parameter of the ripple testbench
+-----------------------------------------------------------
+
+The first 40 MHz row ran the ripple testbench with the row's at = {ripple_mhz = 40}. The 20 MHz runs of supply_ripple stayed bit-identical, but signoff then runs the 40 MHz case on every run of the ripple bench and prints its line with the parameter after the corner, which the project's reader of ``signoff sim`` output refuses, so ``make psrr`` failed at every corner. The row now has a bench of its own, a short deck that shares the ripple testbench's setup (benches/ripple_setup.sp) and halves its time step.

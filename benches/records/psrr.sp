@@ -14,12 +14,14 @@ xload vload isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 is
 .options method=gear reltol=1e-4
 .control
 save v(xdut.ion_ref) v(xdut.ion_vb) i(v.xdut.vion_ref) i(v.xload.vsrc0) i(v.xload.vsrc1) i(v.xload.vsrc2) i(v.xload.vsrc3)
++ i(v.xload.vsnk0) i(v.xload.vsnk1) i(v.xload.vsnk2) i(v.xload.vsnk3)
++ i(v.xload.vsnk4) i(v.xload.vsnk5) i(v.xload.vsnk6) i(v.xload.vsnk7)
 op
 let core_ua = i(v.xdut.vion_ref) * 1e6
 print core_ua
 write psrr.raw
 set appendwrite
-ac dec 20 1k 100meg
+ac dec 20 1k 1g
 write psrr.raw
 ac lin 1 20meg 20meg
 write psrr.raw
