@@ -112,3 +112,13 @@ Kicker contacts under the metal1 minimum area
 ---------------------------------------------
 
 The kit's generator draws the 0.3 um wide kicker (Nkick) with source and drain contacts whose metal1 is about 0.06 um2, under the 0.09 um2 minimum (M1.d), and the unused upper gate contact of the single-finger sink switch is short of it too. Magic's check found both. The script pads them with metal1, outwards from the gate.
+
+Cascode bulk held still to find the junction
+--------------------------------------------
+
+To set the output cascodes' drain junction apart in the sources' supply response, their bulk was first moved to a node held still at AC. The response then rose at every frequency, by 6 dB at 1 kHz at slow_cold, because the body effect carries the supply into the cascode once its bulk no longer moves with its source. The junction is now removed by a capacitor of minus the model's cjd from each output to the cascodes' bulk, and the overlap by minus cgdol to vbp (benches/records/psrr_paths.sp).
+
+Ripple row at 40 MHz as a parameter of the ripple testbench
+-----------------------------------------------------------
+
+The first 40 MHz row ran the ripple testbench with the row's at = {ripple_mhz = 40}. The 20 MHz runs of supply_ripple stayed bit-identical, but signoff then runs the 40 MHz case on every run of the ripple bench and prints its line with the parameter after the corner, which the project's reader of ``signoff sim`` output refuses, so ``make psrr`` failed at every corner. The row now has a bench of its own, a short deck that shares the ripple testbench's setup (benches/ripple_setup.sp) and halves its time step.
