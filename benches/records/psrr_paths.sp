@@ -39,12 +39,6 @@ XMbottom3a mid3a vgp vdd vdd sg13_lv_pmos w=40u l=1.75u ng=4 m=1
 XMcascode3a isrc3 vbp mid3a well sg13_lv_pmos w=6u l=0.3u ng=2 m=1
 XMbottom3b mid3b vgp vdd vdd sg13_lv_pmos w=40u l=1.75u ng=4 m=1
 XMcascode3b isrc3 vbp mid3b well sg13_lv_pmos w=6u l=0.3u ng=2 m=1
-Cwire0 vgp vss 10f m=1
-Cwire1 vbp vss 10f m=1
-Cwire2 isrc0 vss 2f m=1
-Cwire3 isrc1 vss 2f m=1
-Cwire4 isrc2 vss 2f m=1
-Cwire5 isrc3 vss 2f m=1
 .ends psrc_split
 
 vsupply supply 0 dc {vdd} ac 1
@@ -59,10 +53,10 @@ xnbank vdd 0 pd ion_ref ion_vb vgn_raw vgn vbn_raw vbn
 + isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 iop_ref iop_vb wavmir_nbank
 xpsrc vdd 0 pd_b iop_ref iop_vb vgp_raw vgp_bottoms vbp_raw vbp_cascodes
 + isrc0 isrc1 isrc2 isrc3 well psrc_split
-xfgn vgn_raw vgn 0 0 wavmir_filter r_len=96u c_side=36u
-xfbn vbn_raw vbn 0 0 wavmir_filter r_len=96u c_side=36u
-xfgp vgp_raw vgp vdd 0 wavmir_filter r_len=245u c_side=72u
-xfbp vbp_raw vbp vdd 0 wavmir_filter r_len=245u c_side=72u
+xfgn vgn_raw vgn 0 0 wavmir_filter_n
+xfbn vbn_raw vbn 0 0 wavmir_filter_n
+xfgp vgp_raw vgp vdd 0 wavmir_filter_p
+xfbp vbp_raw vbp vdd 0 wavmir_filter_p
 xload vload isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 loaded_outputs
 
 * cascodes' bulk: vdd, or held still when vwell carries the supply's ac in antiphase
