@@ -26,6 +26,7 @@ SCHEMATIC = "build/netlists/wavmir_psrc.spice"
 RIPPLE_DECK = "benches/ripple.sp"
 RIPPLE_ROW = "supply_ripple"
 RUN_FOLDER = "build/records/psrr"
+DRAWN = ("wavmir_nbank", "wavmir_psrc", "wavmir_filter_n", "wavmir_filter_p")
 PAGE = "doc/psrr.rst"
 PLOT = "doc/psrr.png"
 BENCH = "psrr"
@@ -324,9 +325,11 @@ def copy_differences(deck, schematic):
 
 
 def check_extracted(run):
-    """signoff heads the cells of a run with the views it used, and the bank must be the extracted one."""
-    if "* wavmir_nbank, extracted" not in (run / "cells.spice").read_text():
-        raise measure.MeasureError("wavmir_nbank was not simulated from its extracted layout")
+    """signoff heads the cells of a run with the views it used, and every drawn block must be the extracted one."""
+    cells = (run / "cells.spice").read_text()
+    for cell in DRAWN:
+        if f"* {cell}, extracted" not in cells:
+            raise measure.MeasureError(f"{cell} was not simulated from its extracted layout")
 
 
 READ_ERRORS = (ParseError, OSError, ngraw.RawError, measure.MeasureError)
@@ -625,8 +628,9 @@ def page(corners, facts):
         "",
         "The four sources of wavmir are held against the supply by their cascodes and by the PMOS gate lines, "
         "which are filtered to VDD, and the eight sinks by their cascodes and by the NMOS gate lines, filtered to "
-        "ground. Their rejection was simulated in an AC run of the whole macro on transistors, with wavmir_nbank from "
-        "its extracted layout (capacitance only) as in sign-off and every output on its next-stage load. The supply "
+        "ground. Their rejection was simulated in an AC run of the whole macro on transistors, with the bank, the source "
+        "mirror and both filter cells from their extracted layouts (capacitance only) and the core from its "
+        "schematic, as in sign-off, and every output on its next-stage load. The supply "
         "and the load supply each carry 1 V of AC over their DC level, and en is driven from the supply through "
         "1 kohm, as in the ripple testbench, so the sinks' loads move with the supply as they do there. The sweep "
         f"runs from {hertz(LOW_FREQUENCY)} to {hertz(HIGH_FREQUENCY)} at 20 points a decade, with one more "
@@ -644,7 +648,8 @@ def page(corners, facts):
         f"{facts['signoff']} at commit {facts['commit']}, and the working tree, these two files aside, was {tree}. "
         f"The AC testbench, the paths testbench and the ripple testbench ran in one ``signoff sim`` call at the "
         f"locked corners, for which signoff printed '{escape(facts['netlists'])}', and the cells of every run hold "
-        f"the bank as extracted by Magic.",
+        f"those four blocks as extracted by Magic. The paths testbench holds its own copy of the source mirror's "
+        f"schematic in place of the drawn cell.",
         "",
         "Sources",
         "-------",

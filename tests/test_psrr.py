@@ -63,7 +63,7 @@ def run_folder(root, corner="tt", ac=True, ripple=True):
     for bench in ("psrr", "ripple"):
         folder = root / "spec" / bench / corner
         folder.mkdir(parents=True)
-        (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n* wavmir_nbank, extracted by Magic\n")
+        (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n* wavmir_nbank, extracted by Magic\n* wavmir_psrc, extracted by Magic\n* wavmir_filter_n, extracted by Magic\n* wavmir_filter_p, extracted by Magic\n")
     if ac:
         ac_raw(root / "spec" / "psrr" / corner / "psrr.raw")
     if ripple:
@@ -164,6 +164,14 @@ def test_a_schematic_bank_fails_the_corner(tmp_path):
     assert "extracted layout" in corner.failures[0]
 
 
+def test_a_schematic_source_mirror_fails_the_corner(tmp_path):
+    run_folder(tmp_path)
+    cells = tmp_path / "spec" / "psrr" / "tt" / "cells.spice"
+    cells.write_text(cells.read_text().replace("* wavmir_psrc, extracted by Magic\n", "* wavmir_psrc\n"))
+    corner = psrr.gather("tt", 1.2, 0.05, printed(), tmp_path)
+    assert "wavmir_psrc was not simulated from its extracted layout" in corner.failures[0]
+
+
 def test_parser_reads_every_corner_of_both_testbenches():
     results = simrun.parse(sample("psrr_sim_met.txt"), EXPECTED)
     assert list(results) == EXPECTED
@@ -254,7 +262,7 @@ def paths_raw(path, flat=True, points=20):
 def paths_folder(root, corner="tt", **options):
     folder = root / "spec" / "paths" / corner
     folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text("* The cells of bench paths\n* wavmir_nbank, extracted by Magic\n")
+    (folder / "cells.spice").write_text("* The cells of bench paths\n* wavmir_nbank, extracted by Magic\n* wavmir_psrc, extracted by Magic\n* wavmir_filter_n, extracted by Magic\n* wavmir_filter_p, extracted by Magic\n")
     paths_raw(folder / "paths.raw", **options)
     return folder
 
