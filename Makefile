@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all setup netlists model test layout layout-rules fingers signoff check sim plots crossings rcx model-record psrr core-spread clean
+.PHONY: all setup netlists model test layout layout-rules fingers signoff check sim plots crossings rcx sink-split model-record psrr core-spread clean
 
 all: netlists model
 
@@ -97,7 +97,8 @@ fingers: setup netlists layout
 model-record: setup netlists layout model
 	$(PYTHON) scripts/model_record.py
 
-# supply rejection of the sources from an ac run beside the ripple testbench, written to doc/psrr.rst and doc/psrr.png
+# supply rejection of the sources and sinks from an ac run beside the ripple testbench, with the sources'
+# coupling paths set apart, written to doc/psrr.rst and doc/psrr.png
 psrr: setup netlists layout
 	$(PYTHON) scripts/psrr.py
 
@@ -105,9 +106,14 @@ psrr: setup netlists layout
 core-spread: setup netlists layout
 	$(PYTHON) scripts/core_spread.py
 
-# one resistance extraction of the bank in its compliance testbench, outside CI, written to doc/rc_extraction.rst
+# one resistance extraction of the bank and of the source mirror in their compliance testbenches, outside CI,
+# written to doc/rc_extraction.rst
 rcx: setup netlists layout
 	$(PYTHON) scripts/rcx.py
+
+# the sink row of the extracted bank split into output-conductance span, knee and reference offset, printed
+sink-split: setup netlists layout
+	$(PYTHON) scripts/sink_split.py
 
 # pictures of the drawn cells for the documents
 doc/%.png: build/layout/%.gds layout/snapshot.py

@@ -48,7 +48,7 @@ slow_hot   0.644                0.391 (isnk3)      +0.386 (isnk4)   -0.299 (isnk
 fast_hot   0.492                0.381 (isnk7)      +0.373 (isnk6)   -0.241 (isnk1)   +0.019 (isnk3)   5.30 (isnk6)
 =========  ===================  =================  ===============  ===============  ===============  ========================
 
-The split was made by ``.venv/bin/python scripts/sink_split.py`` at commit 99a31c6, which runs the compliance testbench of signoff/wavmir.toml and the reference drain testbench in one ``signoff sim`` call at the locked corners and reads the compliance raw files. The output resistance of the fitted line is not the datasheet's figure (6.34 Mohm at worst), which comes from the model testbench's fit of the bank alone over 0.4 V to VDD with a knee term of its own.
+The split was made by ``.venv/bin/python scripts/sink_split.py`` (``make sink-split``) at commit 99a31c6, which runs the compliance testbench of signoff/wavmir.toml and the reference drain testbench in one ``signoff sim`` call at the locked corners and reads the compliance raw files. The output resistance of the fitted line is not the datasheet's figure (6.34 Mohm at worst), which comes from the model testbench's fit of the bank alone over 0.4 V to VDD with a knee term of its own.
 
 The vss figure holds for the bank's topmetal1 plate fed at its left end, where the vss pin lies (2 um wide at the bank's left edge), so each pitch of the plate carries the units to its right. The macro must feed vss there. Fed elsewhere, the drop pattern changes and the line must be worked out again.
 
