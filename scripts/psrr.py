@@ -324,10 +324,10 @@ def copy_differences(deck, schematic):
     return sorted(extra.elements()) + sorted(missing.elements())
 
 
-def check_extracted(run):
+def check_extracted(run, drawn=DRAWN):
     """signoff heads the cells of a run with the views it used, and every drawn block must be the extracted one."""
     cells = (run / "cells.spice").read_text()
-    for cell in DRAWN:
+    for cell in drawn:
         if f"* {cell}, extracted" not in cells:
             raise measure.MeasureError(f"{cell} was not simulated from its extracted layout")
 
@@ -378,7 +378,7 @@ def gather_paths(corner, result, out, differences):
         post.alive(corner.paths_core_ua * 1e-6)
         if not corner.overlap_ff > 0 or not corner.junction_ff > 0:
             raise measure.MeasureError("the model reports no overlap or junction capacitance on the cascodes")
-        check_extracted(out / "spec" / PATHS / corner.name)
+        check_extracted(out / "spec" / PATHS / corner.name, [cell for cell in DRAWN if cell != "wavmir_psrc"])
         read_paths(corner, out / "spec" / PATHS / corner.name / f"{PATHS}.raw")
     except READ_ERRORS as error:
         corner.paths.clear()
@@ -648,8 +648,8 @@ def page(corners, facts):
         f"{facts['signoff']} at commit {facts['commit']}, and the working tree, these two files aside, was {tree}. "
         f"The AC testbench, the paths testbench and the ripple testbench ran in one ``signoff sim`` call at the "
         f"locked corners, for which signoff printed '{escape(facts['netlists'])}', and the cells of every run hold "
-        f"those four blocks as extracted by Magic. The paths testbench holds its own copy of the source mirror's "
-        f"schematic in place of the drawn cell.",
+        f"the drawn blocks as extracted by Magic, except that the paths testbench holds its own copy of the source "
+        f"mirror's schematic in place of the drawn cell.",
         "",
         "Sources",
         "-------",

@@ -262,7 +262,7 @@ def paths_raw(path, flat=True, points=20):
 def paths_folder(root, corner="tt", **options):
     folder = root / "spec" / "paths" / corner
     folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text("* The cells of bench paths\n* wavmir_nbank, extracted by Magic\n* wavmir_psrc, extracted by Magic\n* wavmir_filter_n, extracted by Magic\n* wavmir_filter_p, extracted by Magic\n")
+    (folder / "cells.spice").write_text("* The cells of bench paths\n* wavmir_nbank, extracted by Magic\n* wavmir_filter_n, extracted by Magic\n* wavmir_filter_p, extracted by Magic\n")
     paths_raw(folder / "paths.raw", **options)
     return folder
 
