@@ -243,3 +243,48 @@ A configuration of kind models does not check that the corners are present, that
      - Every post script reads the binary raw file that its deck wrote in the run folder and fails on a missing, truncated or garbled file (tests/test_ngraw.py). The loop-gain command bench runs ngspice itself on $SIGNOFF_NETLIST and $SIGNOFF_HEADER, breaks the loops in the extracted bank by its nets, and fails when ngspice reports an error. The model command bench also runs ngspice itself on those two files, fits from the raw files that its own decks wrote in the run folder, and fails on a missing, truncated or garbled run, a dead core or macro, or a fit that does not settle (tests/test_modelfit.py).
    * - Drawn bank
      - DRC and LVS come from ``signoff run signoff/wavmir_nbank.toml``. The finger count of every extracted device against the schematic's ng, which the kit's netgen set-up leaves out, comes from ``make fingers``, and LU.b and the wide-metal spacing from the project's own measure, ``make layout-rules`` (worst LU.b distance 12.3 um, no spacing violation). Both run in ``make check``.
+
+Review of the signed-off macro
+------------------------------
+
+The macro signed off with the bank drawn and the model fitted was reviewed by reading its netlists, layout script, datasheet, records and plots, by the README's two commands on a fresh clone with an empty HOME, and by short runs. Each finding below was run again on the design as it stood (the before column), mended at its cause and run again. The source mirror and both filter cells were drawn in the same change, so the after figures hold them extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and what it shows
+   * - N1
+     - serious
+     - ``make setup sim``, the README's first command, fails on a fresh clone because the sim target does not draw the bank, and CI ran only the second command. On a clean clone of commit d90d547 with an empty HOME it exits 2 with 'layout of wavmir_nbank: there is no file build/layout/wavmir_nbank.gds', and every row of the function testbench is not measured.
+     - The sim target depends on the layout of every drawn cell, and .ci/run runs ``make setup sim`` before ``make setup check``.
+     - On a clean clone of commit 5bd74e3 with an empty HOME, ``make setup sim`` exits 0 with function_typ at 0.263% (tt). .ci/run runs both commands on every landing.
+   * - N2
+     - medium
+     - The sources' response to VDD rises about 19 dB a decade above 10 MHz and was recorded only to 100 MHz, where it still rose, with no path named and no frequency limit given. At commit 5bd74e3, with the source mirror as a schematic, the worst source at slow_cold gives -21.5 dB/V at 20 MHz, -16.1 dB/V at 40 MHz and -8.5 dB/V at 100 MHz, and 50 mV leaves 1% from 51.8 MHz (``make psrr`` at commit f4044db).
+     - The path is named by AC runs that remove one capacitance at a time (the supply rejection page). It is each output's capacitance to nets that follow VDD inside the source mirror, mostly the cascodes' gate-drain overlap to vbp (5 fF a source, 8 to 10 dB of the response at 100 MHz) and the rest their drain junction in the n-well (2 fF, 2 to 3 dB). The gate lines and the load supply move it by under 1 dB. The drawn source mirror keeps every output's wiring off vdd, vgp, vbp and the n-well. The record gives each corner's highest ripple frequency for 1%, the datasheet states it, and a row of the project's own holds the ripple at 40 MHz.
+     - ``make psrr`` at commit f7deafe, with the source mirror and filters drawn: the worst source at slow_cold gives -23.9 dB/V at 20 MHz, -20.9 dB/V at 40 MHz and -14.0 dB/V at 100 MHz, and 50 mV leaves 1% from 100 MHz (slow_cold) to 260 MHz (fast_hot). The row ripple_40mhz holds the ripple testbench at 40 MHz to 1% at every corner in sign-off.
+   * - N3
+     - minor
+     - The sinks' supply rejection was not recorded, though their loads run from the rippled supply.
+     - The supply rejection record covers the sinks. Their response is their own output admittance, because each sink pin follows its load's supply.
+     - ``make psrr``: 50 mV leaves 1% on a sink from 7.2 MHz (slow_cold) to 17.7 MHz (fast_hot), below the ripple row's 20 MHz, which holds the sources only. With the load supply held still the sinks' response at 20 MHz is -40.5 to -33.7 dB/V. The datasheet states both.
+   * - N4
+     - medium
+     - The sink-error budget lumped output conductance with the knee, and the datasheet did not say what limits the sinks' output resistance.
+     - The budget splits the sink row of the extracted bank into output-conductance span, knee and reference offset at each corner (``make sink-split``), and the datasheet states the limit and the lever.
+     - The sink budget page: span 0.373 to 0.545%, knee -0.092 to -0.299%, offset -0.078 to +0.052%, fitted output resistance 5.1 to 8.9 Mohm. One unit at tt gives 11.6 Mohm with the 4 um cascode and at most 15.4 Mohm at any cascode length from 1 to 12 um (benches/records/unit_sink_rout.sp at commit 99a31c6).
+   * - N5
+     - minor
+     - The bank's vss plate is pinned at its left end, and the drop budget assumes that feed point, which the macro level did not know.
+     - The sink budget and the datasheet state where the bank's vss plate and the source mirror's vdd plate are fed (left and right end, at their pins), and the bank and source mirror scripts' comments give the drop for that feed.
+     - The sink and source budget pages and the datasheet's integration notes.
+   * - N6
+     - minor
+     - The follower's note in the bank's schematic said it is 4 um long like the bottoms, where both are 5 um.
+     - The note reads 5 um (xschem/wavmir_sinks_gen.py and the schematic it writes).
+     - tests/test_generated.py holds the schematic equal to its script's output.
