@@ -23,7 +23,7 @@ Block diagram
                                 (C to vss)                           (C to vdd)
                             isnk0 .. isnk7                       isrc0 .. isrc3
 
-The core (wavmir_core) delivers its current twice to the bank, once into the reference branch (ion_ref) and once into the VB diode (ion_vb). The bank (wavmir_nbank, drawn) holds the VB generator and the sink array, and sinks two feed currents from the source mirror (wavmir_psrc), which builds its own reference and VB line from them. The four filters sit in the macro netlist, spice/wavmir.spice, as two drawn cells of fixed sizes: wavmir_filter_n on vgn and vbn with its capacitor to vss, and wavmir_filter_p on vgp and vbp with its capacitor to vdd.
+The core (wavmir_core) delivers its current twice to the bank, once into the reference branch (ion_ref) and once into the VB diode (ion_vb). The bank (wavmir_nbank, drawn) holds the VB generator and the sink array, and sinks two feed currents from the source mirror (wavmir_psrc, drawn), which builds its own reference and VB line from them. The four filters sit in the macro netlist, spice/wavmir.spice, as two drawn cells of fixed sizes: wavmir_filter_n on vgn and vbn with its capacitor to vss, and wavmir_filter_p on vgp and vbp with its capacitor to vdd.
 
 Pins
 ----
@@ -86,7 +86,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Unless a figure names another run, every figure below comes from ``signoff run signoff/wavmir.toml`` (``make signoff``) at commit b3f2bfe, at the four locked corners: tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, bcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Typical is tt, and minimum and maximum are taken over the four corners. In the source column, *extracted* means the whole macro on transistors with wavmir_nbank simulated from its extracted layout (capacitance only) and the other blocks from their schematics, *schematic* means schematics alone, and *model* means the Verilog-A model. Every output sits on its next-stage load (see below) unless a pin voltage is given. A dash marks a figure taken at one corner only.
+Unless a figure names another run, every figure below comes from ``signoff run signoff/wavmir.toml`` (``make signoff``, run by .ci/run on a clean clone) at commit d514b65, at the four locked corners: tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, bcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Typical is tt, and minimum and maximum are taken over the four corners. In the source column, *extracted* means the whole macro on transistors with the bank, the source mirror and both filter cells simulated from their extracted layouts (capacitance only) and the core from its schematic, *schematic* means schematics alone, and *model* means the Verilog-A model. Every output sits on its next-stage load (see below) unless a pin voltage is given. A dash marks a figure taken at one corner only.
 
 .. list-table::
    :header-rows: 1
@@ -119,8 +119,8 @@ Unless a figure names another run, every figure below comes from ``signoff run s
    * - Source current
      -
      - 12.30
-     - 20.02
-     - 30.40
+     - 20.03
+     - 30.41
      - uA
      -
      - extracted
@@ -143,8 +143,8 @@ Unless a figure names another run, every figure below comes from ``signoff run s
    * - Sink error over the pin range
      - 0.4 to 1.0 V
      - 0.381
-     - 0.400
-     - 0.400
+     - 0.399
+     - 0.399
      - %
      - 1
      - extracted
@@ -158,9 +158,9 @@ Unless a figure names another run, every figure below comes from ``signoff run s
      - extracted
    * - Source error over the pin range
      - 0.2 V to VDD - 0.4 V
-     - 0.342
-     - 0.342
-     - 0.439
+     - 0.335
+     - 0.335
+     - 0.437
      - %
      - 1 (stretch)
      - extracted
@@ -187,7 +187,7 @@ Unless a figure names another run, every figure below comes from ``signoff run s
      - 18.72
      - Mohm
      -
-     - schematic, fitted [#fit]_
+     - extracted, fitted [#fit]_
    * - Settled output shift after a 100 mV VDD step
      -
      - 0.304
@@ -198,9 +198,17 @@ Unless a figure names another run, every figure below comes from ``signoff run s
      - extracted
    * - Source ripple, peak against the settled current
      - 50 mV, 20 MHz on VDD
-     - 0.203
-     - 0.300
-     - 0.495
+     - 0.189
+     - 0.254
+     - 0.397
+     - %
+     - 1
+     - extracted
+   * - Source ripple, peak against the settled current
+     - 50 mV, 40 MHz on VDD
+     - 0.222
+     - 0.325
+     - 0.541
      - %
      - 1
      - extracted
@@ -214,10 +222,34 @@ Unless a figure names another run, every figure below comes from ``signoff run s
      - extracted [#psrr]_
    * - Source current response to VDD
      - 20 MHz
-     - -28.7
-     - -25.5
-     - -21.5
+     - -29.2
+     - -27.1
+     - -23.9
      - dB/V
+     -
+     - extracted [#psrr]_
+   * - Lowest ripple frequency at which 50 mV on VDD moves a source by 1%
+     -
+     - 100
+     - 171
+     - 260
+     - MHz
+     -
+     - extracted [#psrr]_
+   * - Sink current response to VDD, loads on the same supply
+     - 20 MHz
+     - -13.0
+     - -9.5
+     - -5.5
+     - dB/V
+     -
+     - extracted [#psrr]_
+   * - Lowest ripple frequency at which 50 mV on VDD and the loads' supply moves a sink by 1%
+     -
+     - 7.18
+     - 11.8
+     - 17.7
+     - MHz
      -
      - extracted [#psrr]_
    * - Sink-to-sink error sigma, 50 fixed samples
@@ -255,24 +287,24 @@ Unless a figure names another run, every figure below comes from ``signoff run s
    * - Gate line distance from its off rail, en low
      -
      - 0.015
-     - 0.166
-     - 3.30
+     - 0.163
+     - 3.29
      - mV
      - 20
      - extracted
    * - Settling to 1% after a 1 us supply ramp
      -
-     - 7.21
-     - 9.08
-     - 11.36
+     - 7.23
+     - 9.11
+     - 11.41
      - us
      - 20
      - extracted
    * - Settling to 1% after en rises
      -
-     - 7.76
-     - 9.59
-     - 11.85
+     - 7.79
+     - 9.63
+     - 11.91
      - us
      - 20
      - extracted
@@ -302,20 +334,20 @@ Unless a figure names another run, every figure below comes from ``signoff run s
      - model
    * - Model against transistors, source current
      - 0.4 to 1.0 V below VDD
-     - 0.032
-     - 0.032
-     - 0.202
+     - 0.025
+     - 0.025
+     - 0.200
      - %
      - 2
      - model
 
 .. [#edge] slow_cold meets 1% from the start of the sweep at 0.2 V, so its edge is 0.2 V or lower.
-.. [#fit] The model testbench's fit of the bank alone (extracted) and of the source mirror alone (schematic) at each corner, printed by it as sink_ro_mohm and source_ro_mohm.
-.. [#psrr] The AC response of the worst source, as its AC current over its DC current per volt of AC on VDD, from ``make psrr`` at commit 92d0950 (the page on supply rejection of the sources). Its prediction of the ripple row at 20 MHz (0.05 V times the response) lies within 3% of the 20 MHz part of the ripple testbench's current at every corner, and the ripple figure is 0.02 to 0.07 points higher because the testbench also counts a small rectified shift of the mean. The response rises above 20 MHz and is highest at 100 MHz, the top of the sweep (-8.5 dB/V at slow_cold).
+.. [#fit] The model testbench's fit of the bank alone and of the source mirror alone, both extracted, at each corner, printed by it as sink_ro_mohm and source_ro_mohm.
+.. [#psrr] The AC response of the worst output, as its AC current over its DC current per volt of AC on VDD and on the loads' supply, from ``make psrr`` at commit f7deafe with the drawn blocks extracted (the page on supply rejection of the outputs), swept from 1 kHz to 1 GHz. Its prediction of the ripple row at 20 MHz (0.05 V times the response) lies within 3% of the 20 MHz part of the ripple testbench's current at every corner, and the ripple figure is 0.02 to 0.08 points higher because the testbench also counts a small rectified shift of the mean. The ripple frequencies are where the AC prediction reaches 1%, so the ripple testbench reaches 1% a little lower.
 
 .. figure:: sink_iv.png
 
-   The eight sinks against their pin voltage at each locked corner on the extracted bank, from the compliance testbench of ``make signoff`` at commit b3f2bfe (drawn by ``make plots``). The lower row is each sink's error against twice the core current. The curves of the eight sinks lie on top of each other.
+   The eight sinks against their pin voltage at each locked corner on the extracted bank, from the compliance testbench of the sign-off run at commit d514b65 (drawn by ``make plots``). The lower row is each sink's error against twice the core current. The curves of the eight sinks lie on top of each other.
 
 .. figure:: source_ripple.png
 
@@ -323,7 +355,19 @@ Unless a figure names another run, every figure below comes from ``signoff run s
 
 .. figure:: psrr.png
 
-   Response of the worst source to VDD at each corner, from ``make psrr`` at commit 92d0950.
+   Response of the worst source and the worst sink to VDD at each corner, from ``make psrr`` at commit f7deafe.
+
+Supply rejection
+----------------
+
+The sources hold against VDD through their cascodes and through the PMOS gate lines, whose filter capacitors tie vgp and vbp to VDD. Above 10 MHz their response rises steeply (at slow_cold from -23.9 dB/V at 20 MHz to -14.0 dB/V at 100 MHz), because each output carries a few fF of capacitance to nets that follow VDD inside the source mirror: mostly the cascodes' gate-drain overlap to vbp (about 5 fF a source) and the rest their drain junction in the n-well (about 2 fF). The supply rejection page sets each of these apart with AC runs that remove one at a time. 50 mV of ripple leaves 1% on a source from 100 MHz at slow_cold, 171 MHz at tt, 210 MHz at slow_hot and 260 MHz at fast_hot upwards (AC prediction, ``make psrr`` at commit f7deafe), and the ripple testbench holds the sources to 0.397% at 20 MHz and 0.541% at 40 MHz (slow_cold, the worst corner). Each further fF from an output to VDD in the integrator's wiring adds about 1 dB at 40 MHz.
+
+A sink pin sits on its load, which runs from the rippled supply in every testbench, so above about 1 MHz a sink's current follows its own output capacitance times the load's supply ripple. 50 mV on the loads' supply then leaves 1% on a sink from 7.2 MHz at slow_cold, 10.3 MHz at slow_hot, 11.8 MHz at tt and 17.7 MHz at fast_hot upwards. With the loads on a quiet supply the sinks' response at 20 MHz is -40.5 to -33.7 dB/V. The specification's ripple row covers the sources only.
+
+Output resistance
+-----------------
+
+The sinks' DC output resistance is 6.3 Mohm at worst (the model testbench's fit of the extracted bank), so output conductance alone moves a sink by 0.37 to 0.55% over 0.4 to 1.0 V, most at slow_cold, where the sinks carry the least current (the sink error budget). It is the bottom device's output resistance multiplied by the gain of the cascode, and in this PDK the cascode's intrinsic gain grows little with length: at tt, gm/gds is 32 at 1 um, 43 for the bank's 4 um cascode and 50 at 12 um. One unit of the bank (one bottom and one cascode at 10 uA, tt) gives 11.6 Mohm with the 4 um cascode and at most 15.4 Mohm at any cascode length from 1 to 12 um (benches/records/unit_sink_rout.sp at commit 99a31c6). A regulated (gain-boosted) cascode would raise it.
 
 Absolute core current
 ---------------------
@@ -391,7 +435,7 @@ The core starts from its own injector as the supply ramps, and the outputs settl
 
 .. figure:: startup_enable.png
 
-   Start-up after a 1 us supply ramp, and en falling at 40 us and rising at 70 us, at slow_cold and fast_hot, from the startup and enable testbenches of ``make signoff`` at commit b3f2bfe.
+   Start-up after a 1 us supply ramp, and en falling at 40 us and rising at 70 us, at slow_cold and fast_hot, from the startup and enable testbenches of the sign-off run at commit d514b65.
 
 Next-stage loads
 ----------------
@@ -401,7 +445,7 @@ Every testbench loads each output with a model of its next stage (benches/loads.
 Area
 ----
 
-The drawn bank measures 21424 um2, the area that ``signoff run signoff/wavmir_nbank.toml`` reports for its layout at commit b3f2bfe (doc/wavmir_nbank.png). The filter cells are drawn too, and ``signoff run signoff/wavmir_filter_n.toml --only drc,lvs`` and its wavmir_filter_p counterpart report 1688 um2 and 5746 um2 at commit dc5e316. The core and the source mirror are not drawn yet, so their areas are estimates by ``scripts/area.py``, which reads the drawn areas from those reports. It sums each block's device area (W times L of every MOS and rppd) and multiplies it by the layout density of the drawn bank, 4.34 um2 of layout for each um2 of device, and adds each MIM capacitor's plate with a 1.5 um ring.
+Every block but the core is drawn. The areas of the drawn cells are those that ``signoff run`` on each cell's configuration reports for its layout in the sign-off run at commit d514b65 (doc/wavmir_nbank.png and doc/wavmir_psrc.png). The core is not drawn yet, so its area is an estimate by ``scripts/area.py``, which reads the drawn areas from those reports. It sums the core's device area (W times L of every MOS and rppd) and multiplies it by the layout density of the drawn bank, 4.34 um2 of layout for each um2 of device, and adds each MIM capacitor's plate with a 1.5 um ring.
 
 .. list-table::
    :header-rows: 1
@@ -415,13 +459,13 @@ The drawn bank measures 21424 um2, the area that ``signoff run signoff/wavmir_nb
      - 4591
      - 21424
      - drawn, measured
+   * - wavmir_psrc
+     - 958
+     - 9304
+     - drawn, measured
    * - wavmir_core
      - 2274
      - 9860
-     - estimated
-   * - wavmir_psrc
-     - 958
-     - 6178
      - estimated
    * - Filters of vgn and vbn, two wavmir_filter_n
      - 96
@@ -433,8 +477,13 @@ The drawn bank measures 21424 um2, the area that ``signoff run signoff/wavmir_nb
      - drawn, measured
    * - Total
      -
-     - 52328
+     - 55454
      - estimated
+
+Integration
+-----------
+
+The drop budgets of the drawn blocks assume the supply feed points of their layouts. The bank's topmetal1 vss plate is fed at its left end, where its vss pin lies, and the source mirror's topmetal1 vdd plate at its right end, where its vdd pin lies. Fed elsewhere, the drop pattern changes (the sink and source error budgets). Each output must stay on its next-stage load's side with as little capacitance to VDD as the routing allows, because every fF from a source to VDD adds about 1 dB to its response at 40 MHz.
 
 Behavioural model
 -----------------
@@ -449,7 +498,7 @@ with dT the temperature less tnom and s(en) a smooth switch at half the supply. 
 
 where V is the pin voltage (for a source, its drop from VDD), r the output's ratio to the core current, R_o its output resistance at I_0 and pin voltage V_pin, and k(x) = tanh(x^s)^(1/s) its knee, with a knee voltage V_k that moves with temperature. The supply carries the quiescent current as a multiple of the core current, besides the sources' currents.
 
-The model testbench (``model`` in signoff/wavmir.toml) fits every parameter at each corner from runs of the blocks alone at that corner: the core on the bank's input voltages over temperature and supply, the bank (extracted) on ideal core currents with every sink pin swept, and the source mirror on the bank's feed currents with every source pin swept, each at the corner's temperature and at the far end of the temperature range for the knees' drift. It then runs the fitted model and the whole macro on transistors on the same sweep and prints the worst error between them. The fit holds the transistors within 0.13% on the sinks and 0.21% on the sources from 0.4 to 1.0 V (``make signoff`` at commit b3f2bfe). A wiring slip of the macro that no block run sees, the outputs of the two NMOS gate-line filters exchanged, gives 60 to 110% and is caught (tests/faults/filters_exchanged.patch).
+The model testbench (``model`` in signoff/wavmir.toml) fits every parameter at each corner from runs of the blocks alone at that corner: the core on the bank's input voltages over temperature and supply, the bank (extracted) on ideal core currents with every sink pin swept, and the source mirror on the bank's feed currents with every source pin swept, each at the corner's temperature and at the far end of the temperature range for the knees' drift. It then runs the fitted model and the whole macro on transistors on the same sweep and prints the worst error between them. The fit holds the transistors within 0.13% on the sinks and 0.20% on the sources from 0.4 to 1.0 V (the sign-off run at commit d514b65). A wiring slip of the macro that no block run sees, the outputs of the two NMOS gate-line filters exchanged, gives 60 to 110% and is caught (tests/faults/filters_exchanged.patch).
 
 Away from the corner it was fitted at, the model was swept over VDD from 1.08 to 1.32 V and over -40 to 85 C in 5 C steps at each corner, and checked against the transistors at -40 C and 1.08 V, 27 C and 1.2 V, and 85 C and 1.32 V (``make model-record`` at commit 1c56d5a, the model record page). The worst sink error of those checks is 0.48% and the worst source error 0.53%, both at fast_hot, -40 C, 1.08 V.
 
@@ -459,8 +508,9 @@ What is not covered
 -------------------
 
 - Noise was not simulated.
-- The core and the source mirror are not drawn, so their figures are schematic with estimated wire loads and their areas are estimates. The filters were schematics too in the run that made the figures of this datasheet. The bank's figures come from its capacitance-only extraction, and its wire and via resistance was checked once outside CI (the resistance extraction page, 0.384% and 0.398% on the sink row at slow_hot and fast_hot).
+- The core is not drawn, so its part of every figure is schematic with estimated wire loads and its area is an estimate. The other blocks' figures come from their capacitance-only extraction, and the wire and via resistance of the bank and the source mirror was checked once outside CI (the resistance extraction page: 0.384% and 0.398% on the sink row, 0.440% and 0.350% on the source row, at slow_hot and fast_hot). The filters' wiring resistance was not extracted.
+- The whole macro is not assembled as one layout, so its area is the sum of the blocks' and no wiring between the blocks is extracted.
 - Mismatch was run for the sink pair (50 samples at tt and at slow_cold in sign-off, and 200 samples of the extracted bank at slow_cold give 0.711%, ``signoff sim signoff/wavmir.toml mismatch --corner slow_cold --samples 200`` at commit 2d1040b) and for the core current at tt. The sources' mismatch and the core spread at other corners were not run.
-- The supply rejection of the sinks was not recorded, and the sources' was recorded to 100 MHz only, where it is still rising.
-- The short testbenches were also run at 60 crossings of process, temperature, supply and resistor corner outside CI (the crossings page). No other crossing was run.
+- Supply ripple is held to 1% on the sources at 20 and 40 MHz. The sinks are not held to it, and above about 7 MHz their loads' own supply ripple moves them by more than 1% (see Supply rejection).
+- The short testbenches were also run at 60 crossings of process, temperature, supply and resistor corner outside CI (the crossings page), at commit 5266c66, before the source mirror and filters were drawn. No other crossing was run.
 - There is no trim of the core resistor, so the absolute current is untrimmed, and no ESD or pad structure is part of the macro.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first-cut transistors were designed, with its cause and the fix that now stands in the schematics.
+Each entry is a failure met while wavmir was designed, drawn and characterised, with its cause and the fix that now stands in the schematics, the layout scripts or the records.
 
 Sink bottoms at VDSAT after fingering
 -------------------------------------

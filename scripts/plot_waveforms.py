@@ -65,7 +65,7 @@ def draw_startup(loaded, out):
             axis.plot(time * 1e6, current * 1e6, label=label, linewidth=1)
         style(axis, title, "time (us)", "current (uA)")
     axes[0][0].legend(fontsize=7)
-    figure.suptitle("Start-up and enable, bank extracted", fontsize=9)
+    figure.suptitle("Start-up and enable, drawn blocks extracted", fontsize=9)
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
 
@@ -105,7 +105,7 @@ def draw_sinks(loaded, out):
         bottom.set_ylim(-2.5, 1.5)
         style(top, corner, "", "sink current (uA)" if column == 0 else "")
         style(bottom, "", "output voltage (V)", "error against 2 x core (%)" if column == 0 else "")
-    figure.suptitle("Sinks isnk0 .. isnk7 (overlapping) against output voltage, bank extracted\n"
+    figure.suptitle("Sinks isnk0 .. isnk7 (overlapping) against output voltage, drawn blocks extracted\n"
                     "Twice the core current and the 1% limit are dashed, the 0.4 to 1.0 V window is shaded", fontsize=9)
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
@@ -175,7 +175,7 @@ def draw_ripple(loaded, out):
     style(whole, "ripple from 25 us, measured over the shaded span", "time (us)", "source current (uA)")
     style(close, f"{RIPPLE_PERIODS} periods around the peak, VDD dotted", "time (us)", "")
     others = ", ".join(f"{name} {value:.3f}%" for name, value in figures.items() if name != corner)
-    figure.suptitle(f"Sources isrc0 .. isrc3 (overlapping) under 50 mV at 20 MHz on VDD, {corner}, bank extracted\n"
+    figure.suptitle(f"Sources isrc0 .. isrc3 (overlapping) under 50 mV at 20 MHz on VDD, {corner}, drawn blocks extracted\n"
                     f"Peak ripple {figures[corner]:.3f}% at this worst corner ({others}), 1% limit dashed", fontsize=9)
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
