@@ -122,3 +122,13 @@ Ripple row at 40 MHz as a parameter of the ripple testbench
 -----------------------------------------------------------
 
 The first 40 MHz row ran the ripple testbench with the row's at = {ripple_mhz = 40}. The 20 MHz runs of supply_ripple stayed bit-identical, but signoff then runs the 40 MHz case on every run of the ripple bench and prints its line with the parameter after the corner, which the project's reader of ``signoff sim`` output refuses, so ``make psrr`` failed at every corner. The row now has a bench of its own, a short deck that shares the ripple testbench's setup (benches/ripple_setup.sp) and halves its time step.
+
+Start-up pull-up gate contact beside its own contacts
+-----------------------------------------------------
+
+The first DRC run of the drawn core failed M1.b eight times at the ends of the start-up pull-up (MPSU, 0.15/20 um). At 0.15 um width the kit's generator draws the gate contact strips along the full 20 um gate, and their metal1 comes 0.15 um diagonally from the source and drain contacts, under the 0.18 um space. The device is now drawn with the gate contacts covering 80% of the gate (``polycov 80``), which leaves the same device with its gate contacted away from its ends.
+
+Metal1 area and a topmetal1 sliver in the first drawn core
+-----------------------------------------------------------
+
+The same run found seventeen M1.d errors and twelve TM1.a errors. The 0.3 um wide start-up, pull-down and injector devices, the end contacts of MPSU and the unused gate contacts of the turned inverter devices carry metal1 of about 0.06 um2, and the well-tie stacks under the vdd plate put topmetal1 pads 0.06 um past the plate's edge. The script pads each contact outwards from its gate, and the plate was grown to cover the pads.

@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build/netlists"
 MACRO = ROOT / "spice/wavmir.spice"
 BANK = "wavmir_nbank"
-DRAWN = (BANK, "wavmir_psrc")
+DRAWN = (BANK, "wavmir_psrc", "wavmir_core")
 REPORTS = ROOT / "build/signoff"
-UNDRAWN = ("wavmir_core",)
+UNDRAWN = ()
 
 # a MIM capacitor takes its plate and a ring of about 1.5 um
 CAP_RING_UM = 1.5

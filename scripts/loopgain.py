@@ -20,8 +20,8 @@ import ngraw  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 # name, then the places where the loop may be broken: subcircuit, instance path from the top,
-# gate net and drain net of the device whose gate is moved onto the probe. The drawn bank
-# comes back from extraction flat and one device per finger, so it is found by its nets.
+# gate net and drain net of the device whose gate is moved onto the probe. The drawn blocks
+# come back from extraction flat and one device per finger, so each is found by its nets.
 LOOPS = [
     ("core", [("wavmir_core", "xdut.xcore", "pgate", "p1")]),
     ("ref_n", [("wavmir_sinks", "xdut.xnbank.xsinks", "vgn_raw", "mid_ref"),

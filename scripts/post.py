@@ -176,21 +176,43 @@ RIPPLE_SETTLE = 9e-6
 RIPPLE_END = 40e-6
 
 
-def ripple():
+def source_ripple(vectors):
     """Peak source current against its settled value before the ripple, so a rectified shift counts."""
-    vectors = load("ripple.raw")
     time = ngraw.vector(vectors, "time")
     begin = RIPPLE_START + RIPPLE_SETTLE
+    if time[-1] < RIPPLE_END * (1 - 1e-9):
+        raise measure.MeasureError(f"the run stops at {time[-1] * 1e6:.4g} us, before the ripple window ends")
     window = (time >= begin) & (time <= RIPPLE_END)
     if np.count_nonzero(window) < 15 * (RIPPLE_END - begin) * RIPPLE_FREQUENCY:
         raise measure.MeasureError("too few points in the ripple window")
     ripples = {}
+    settled = {}
     for name in SOURCES:
         current = ngraw.vector(vectors, name)
-        settled = measure.window_mean(time, current, RIPPLE_START - 5e-6, RIPPLE_START)
-        ripples[name] = 100 * np.max(np.abs(current[window] - settled)) / settled
-    say("source_ripple_pct", measure.worst(ripples)[1])
-    say("core_ua", measure.window_mean(time, ngraw.vector(vectors, REF_N), begin, RIPPLE_END) * 1e6)
+        settled[name] = measure.window_mean(time, current, RIPPLE_START - 5e-6, RIPPLE_START)
+        ripples[name] = 100 * np.max(np.abs(current[window] - settled[name])) / settled[name]
+    return measure.worst(ripples)[1], settled
+
+
+def ripple():
+    vectors = load("ripple.raw")
+    worst, _ = source_ripple(vectors)
+    say("source_ripple_pct", worst)
+    time = ngraw.vector(vectors, "time")
+    say("core_ua", measure.window_mean(time, ngraw.vector(vectors, REF_N), RIPPLE_START + RIPPLE_SETTLE,
+                                       RIPPLE_END) * 1e6)
+
+
+def macro_ripple():
+    """The ripple testbench on the macro's own ports, where no reference ammeter exists, so the least settled
+    source current stands in for the core current to show a dead core."""
+    vectors = load("ripple.raw")
+    worst, settled = source_ripple(vectors)
+    _, least = measure.least(settled)
+    if not least > ALIVE:
+        raise measure.MeasureError(f"least source current {least * 1e6:.3g} uA: the core is not running")
+    say("source_ripple_pct", worst)
+    say("source_ua", least * 1e6)
 
 
 def settle_and_least(vectors, start):
@@ -275,7 +297,8 @@ def zout():
 
 
 BENCHES = {function.__name__: function for function in
-           (function, compliance, source_compliance, step, ripple, startup, enable, mismatch, quiescent, zout)}
+           (function, compliance, source_compliance, step, ripple, macro_ripple, startup, enable, mismatch,
+            quiescent, zout)}
 
 
 def main(argv):

@@ -1,4 +1,5 @@
-"""One resistance extraction of each drawn block in its compliance testbench at slow_hot and fast_hot, written to doc/rc_extraction.rst."""
+"""One resistance extraction of each drawn block in its compliance testbench at slow_hot and fast_hot, and of the core
+at slow_cold as well, written to doc/rc_extraction.rst."""
 
 import argparse
 import dataclasses
@@ -7,7 +8,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngraw  # noqa: E402
 import simrun  # noqa: E402
 from simrun import NUMBER, ParseError  # noqa: E402
 from worktree import commit, escape, signoff_version, table, tree_changes  # noqa: E402
@@ -15,7 +19,10 @@ from worktree import commit, escape, signoff_version, table, tree_changes  # noq
 ROOT = Path(__file__).resolve().parent.parent
 RUN_FOLDER = "build/rcx"
 PAGE = "doc/rc_extraction.rst"
-CORNERS = ("slow_hot", "fast_hot")
+REFERENCE = "i(v.xdut.vion_ref)"
+
+# the printed core_ua has four digits, so the raw file's mean must agree with it to about that
+PRINTED_AGREEMENT = 1e-3
 
 
 @dataclasses.dataclass(frozen=True)
@@ -31,6 +38,8 @@ class Block:
     wiring: str
     columns: tuple
     deck: str = ""
+    corners: tuple = ("slow_hot", "fast_hot")
+    budget_pct: float | None = None
 
 
 BLOCKS = (
@@ -43,6 +52,13 @@ BLOCKS = (
           limits="signoff/wavmir.limits.toml", bench="source_compliance", row="source_swing",
           figure="source_error_pct", heading="Source error", wiring="vdd or vgp_raw",
           columns=(("core_ua", "Core, RC (uA)"),), deck="benches/source_compliance.sp"),
+    # the core also runs at slow_cold, where a source offset on its 1x device moves the current most (3.3% per mV
+    # against 1.7% at the hot corners). its budget is the one stated in layout/wavmir_core.tcl for the 1x source
+    # offset and the k side's series wiring together
+    Block(cell="wavmir_core", noun="core", config="signoff/wavmir_core.toml",
+          limits="signoff/wavmir.limits.toml", bench="compliance", row="sink_compliance",
+          figure="sink_error_pct", heading="Sink error", wiring="vss or nres",
+          columns=(), deck="benches/compliance.sp", corners=("slow_cold", "slow_hot", "fast_hot"), budget_pct=0.1),
 )
 
 
@@ -75,7 +91,7 @@ def by_corner(block, results):
 
 
 def expected(block):
-    return [(block.bench, corner) for corner in CORNERS]
+    return [(block.bench, corner) for corner in block.corners]
 
 
 def parse(block, text):
@@ -88,7 +104,7 @@ def read_run(block, returncode, stdout, stderr):
 
 
 def simulate(block, config, out):
-    return by_corner(block, simrun.simulate(config, [block.bench], CORNERS, out))
+    return by_corner(block, simrun.simulate(config, [block.bench], block.corners, out))
 
 
 def resistor_count(netlist):
@@ -105,6 +121,42 @@ def row_limit(block):
     raise ParseError(f"{block.limits} has no row {block.row} with a max")
 
 
+# core current from the raw file
+
+def core_current(raw):
+    """Mean reference feed current over the sweep in uA, as post.py prints it but with every digit."""
+    current = np.real(ngraw.vector(ngraw.plot(raw), REFERENCE))
+    if current.size == 0:
+        raise ngraw.RawError(f"{raw} holds no points")
+    return float(np.mean(current)) * 1e6
+
+
+def core_currents(results, spec):
+    """{corner: uA} read from each corner's compliance.raw under spec. A corner whose raw file cannot be read, or
+    disagrees with the printed core_ua, fails and gets None."""
+    currents = {}
+    for corner, result in results.items():
+        currents[corner] = None
+        if result.failure:
+            continue
+        try:
+            printed = simrun.printed_number(result, "core_ua")
+            value = core_current(spec / corner / "compliance.raw")
+        except (OSError, ParseError, ngraw.RawError) as error:
+            result.failure = f"core current not read: {error}"
+            continue
+        if not abs(value - printed) <= PRINTED_AGREEMENT * abs(printed):
+            result.failure = f"the raw file's core current {value:.6g} uA is not the printed {printed:g} uA"
+            continue
+        currents[corner] = value
+    return currents
+
+
+def difference(rc, capacitance):
+    """RC against capacitance only, in %."""
+    return 100 * (rc / capacitance - 1)
+
+
 # the page
 
 def cell(result, figure):
@@ -113,30 +165,82 @@ def cell(result, figure):
     return result.figures.get(figure, "not printed")
 
 
+def current_cells(corner, facts):
+    rc, capacitance = (facts["currents"][kind][corner] for kind in ("rc", "c"))
+    cells = ["failed" if value is None else f"{value:.6g}" for value in (rc, capacitance)]
+    cells.append("failed" if None in (rc, capacitance) else f"{difference(rc, capacitance):+.3f}")
+    return cells
+
+
+def budget_text(block, facts):
+    currents = facts["currents"]
+    if any(currents[kind][corner] is None for kind in ("rc", "c") for corner in block.corners):
+        return (f"The core current difference is not known at every corner, so the {block.budget_pct:g}% budget of "
+                "layout/wavmir_core.tcl is not shown to hold.")
+    differences = {corner: difference(currents["rc"][corner], currents["c"][corner]) for corner in block.corners}
+    worst = max(block.corners, key=lambda corner: abs(differences[corner]))
+    value = differences[worst]
+    if abs(value) <= block.budget_pct:
+        verdict = "so the budget holds"
+    else:
+        verdict = f"{abs(value) / block.budget_pct:.1f} times the budget, so the budget does not hold"
+    return (f"The core's layout script (layout/wavmir_core.tcl) budgets the 1x device's own source path and the k "
+            f"side's wiring in series with r1 at under {block.budget_pct:g}% of the core current together. With wire "
+            f"and via resistance extracted the core current moves by {value:+.3f}% at {worst}, the largest of the "
+            f"corners, {verdict}. The difference covers every wire and via of the core, and the run does not "
+            "separate the sense point's share from the nres route's.")
+
+
 def section(block, rc, capacitance, facts):
     title = f"{block.cell}, {block.bench} testbench"
-    header = ["Corner", f"{block.heading}, RC (%)", f"{block.heading}, C only (%)", *(name for _, name in block.columns)]
-    body = [[corner, cell(rc[corner], block.figure), cell(capacitance[corner], block.figure),
-             *(cell(rc[corner], figure) for figure, _ in block.columns)] for corner in CORNERS]
+    figure_headers = [f"{block.heading}, RC (%)", f"{block.heading}, C only (%)"]
+
+    def figure_cells(corner):
+        return [cell(rc[corner], block.figure), cell(capacitance[corner], block.figure)]
+
+    if block.budget_pct is None:
+        header = ["Corner", *figure_headers, *(name for _, name in block.columns)]
+        body = [[corner, *figure_cells(corner), *(cell(rc[corner], figure) for figure, _ in block.columns)]
+                for corner in block.corners]
+    else:
+        header = ["Corner", "Core, RC (uA)", "Core, C only (uA)", "Core difference (%)", *figure_headers]
+        body = [[corner, *current_cells(corner, facts), *figure_cells(corner)] for corner in block.corners]
     lines = [title, "-" * len(title), "", table(header, body)]
 
-    failed = [corner for corner in CORNERS if rc[corner].failure]
+    failed = [corner for corner in block.corners if rc[corner].failure]
     if failed:
         lines.append(f"The resistance-extracted {block.noun} could not be simulated at {', '.join(failed)}.")
     else:
-        worst = max(CORNERS, key=lambda corner: float(rc[corner].figures[block.figure]))
+        worst = max(block.corners, key=lambda corner: float(rc[corner].figures[block.figure]))
         value = float(rc[worst].figures[block.figure])
         verdict = "meets" if value <= facts["limit"] else "misses"
         lines.append(f"The row {block.row} allows at most {facts['limit']:g}%, and the resistance-extracted "
                      f"{block.noun} {verdict} it, with {value:g}% at {worst} as its worst figure.")
     if facts["resistors"] is not None:
         lines[-1] += f" The extracted netlist holds {facts['resistors']} wire resistors."
+    if block.budget_pct is not None:
+        lines += ["", budget_text(block, facts)]
     lines.append("")
     for name, results in (("resistance", rc), ("capacitance-only", capacitance)):
-        for corner in CORNERS:
+        for corner in block.corners:
             if results[corner].failure:
                 lines += [f"The {name} run at {corner} failed: {escape(results[corner].failure)}", ""]
     return lines
+
+
+def spoken(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def corner_text(sections):
+    common = [corner for corner in sections[0][0].corners
+              if all(corner in block.corners for block, *_ in sections)]
+    text = f"its compliance testbench is run at {spoken(common)}"
+    extra = [f"the {block.noun} at {spoken([c for c in block.corners if c not in common])} as well"
+             for block, *_ in sections if set(block.corners) - set(common)]
+    if extra:
+        text += f" ({'; '.join(extra)})"
+    return text
 
 
 def page(sections, facts):
@@ -151,7 +255,7 @@ def page(sections, facts):
         "The sign-off extraction is capacitance only, so at DC a drawn block is its schematic again and shows "
         f"no drop on its wiring ({'; '.join(f'{block.wiring} in the {block.noun}' for block, *_ in sections)}). "
         "Here each drawn block is extracted once with wire and via resistance as well "
-        "(``parasitics = \"rc\"`` in signoff), and its compliance testbench is run at slow_hot and fast_hot with "
+        f"(``parasitics = \"rc\"`` in signoff), and {corner_text(sections)} with "
         "the rest of the macro as schematics, beside the capacitance-only extraction at the same corners. "
         f"This page was generated by scripts/rcx.py with {facts['signoff']} at commit {facts['commit']}, "
         f"and the working tree, this page aside, was {tree}.",
@@ -164,26 +268,44 @@ def page(sections, facts):
 
 # the run
 
-def run_block(block):
-    folder = ROOT / RUN_FOLDER / block.cell
+def project_path(path):
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def run_block(block, run_folder):
+    folder = ROOT / run_folder / block.cell
     folder.mkdir(parents=True, exist_ok=True)
     results = {}
+    currents = {}
     for kind, resistance in (("rc", True), ("c", False)):
         config = folder / f"{block.cell}_{kind}.toml"
         config.write_text(config_text(block, resistance))
-        results[kind] = simulate(block, str(config.relative_to(ROOT)), f"{RUN_FOLDER}/{block.cell}/{kind}")
+        results[kind] = simulate(block, project_path(config), project_path(folder / kind))
+        if block.budget_pct is not None:
+            currents[kind] = core_currents(results[kind], folder / kind / "spec" / block.bench)
     facts = {"limit": row_limit(block),
-             "resistors": resistor_count(folder / "rc" / "netlists" / f"{block.cell}.spice")}
+             "resistors": resistor_count(folder / "rc" / "netlists" / f"{block.cell}.spice"),
+             "currents": currents}
     return block, results["rc"], results["c"], facts
+
+
+def over_budget(block, facts):
+    """Corners whose core current moved by more than the block's budget."""
+    if block.budget_pct is None:
+        return []
+    rc, capacitance = facts["currents"]["rc"], facts["currents"]["c"]
+    return [corner for corner in block.corners if None not in (rc[corner], capacitance[corner])
+            and abs(difference(rc[corner], capacitance[corner])) > block.budget_pct]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", default=PAGE)
+    parser.add_argument("--folder", default=RUN_FOLDER, help="run folder, relative to the project's root or absolute")
     args = parser.parse_args(argv)
 
     facts = {"commit": commit(), "changes": tree_changes(args.output), "signoff": signoff_version()}
-    sections = [run_block(block) for block in BLOCKS]
+    sections = [run_block(block, args.folder) for block in BLOCKS]
     (ROOT / args.output).write_text(page(sections, facts))
 
     status = 0
@@ -192,9 +314,14 @@ def main(argv=None):
             for corner, result in results.items():
                 figures = ", ".join(f"{key}={value}" for key, value in result.figures.items())
                 print(f"{block.cell} {name} {corner}: {result.failure or figures}")
+        over = over_budget(block, block_facts)
+        for corner in over:
+            rc_ua, c_ua = (block_facts["currents"][kind][corner] for kind in ("rc", "c"))
+            print(f"{block.cell} {corner}: core current {rc_ua:.6g} uA with resistance, {c_ua:.6g} uA without, "
+                  f"{difference(rc_ua, c_ua):+.3f}% against a {block.budget_pct:g}% budget")
         failed = any(result.failure for results in (rc, capacitance) for result in results.values())
         missed = not failed and any(float(result.figures[block.figure]) > block_facts["limit"] for result in rc.values())
-        status = status or int(failed or missed)
+        status = status or int(failed or missed or bool(over))
     print(f"wrote {args.output}")
     return status
 

@@ -123,18 +123,18 @@ def test_quiescent_subtracts_the_delivered_sources(tmp_path, monkeypatch, capsys
     assert found["iq_ua"] == pytest.approx(104)
 
 
-def ripple_raw(folder, amplitude, shift, end=None):
+def ripple_raw(folder, amplitude, shift, end=None, levels=(20e-6,) * 4, reference=True):
     """Sources ripple by amplitude and settle to a shifted mean after the onset; source 2 ripples twice as much."""
     end = post.RIPPLE_END if end is None else end
     time = np.arange(0, end + 0.5e-9, 1e-9)
-    names = ["time", "v(vdd)", post.REF_N] + post.SOURCES
+    names = ["time", "v(vdd)"] + ([post.REF_N] if reference else []) + post.SOURCES
     rippled = time >= post.RIPPLE_START
     wave = np.where(rippled, np.sin(2 * np.pi * post.RIPPLE_FREQUENCY * (time - post.RIPPLE_START)), 0.0)
     drift = np.where(rippled, 1 - np.exp(-(time - post.RIPPLE_START) / 1.7e-6), 0.0)
-    columns = [time, np.full(time.size, 1.2), np.full(time.size, 10e-6)]
-    for index in range(4):
+    columns = [time, np.full(time.size, 1.2)] + ([np.full(time.size, 10e-6)] if reference else [])
+    for index, level in enumerate(levels):
         scale = 2 if index == 2 else 1
-        columns.append(20e-6 * (1 + shift * drift + scale * amplitude * wave))
+        columns.append(level * (1 + shift * drift + scale * amplitude * wave))
     write_raw(folder / "ripple.raw", names, np.column_stack(columns))
 
 
@@ -149,6 +149,41 @@ def test_ripple_run_that_stops_early_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(measure.MeasureError):
         post.ripple()
+
+
+def test_macro_ripple_needs_no_reference_ammeter(tmp_path, monkeypatch, capsys):
+    ripple_raw(tmp_path, 0.002, -0.003, reference=False)
+    found = run("macro_ripple", tmp_path, monkeypatch, capsys)
+    assert found["source_ripple_pct"] == pytest.approx(100 * (0.003 + 2 * 0.002), rel=2e-2)
+    assert found["source_ua"] == pytest.approx(20, rel=1e-3)
+
+
+def test_macro_ripple_equals_the_probed_figure(tmp_path, monkeypatch, capsys):
+    ripple_raw(tmp_path, 0.003, 0.001)
+    probed = run("ripple", tmp_path, monkeypatch, capsys)
+    macro = run("macro_ripple", tmp_path, monkeypatch, capsys)
+    assert macro["source_ripple_pct"] == probed["source_ripple_pct"]
+
+
+@pytest.mark.parametrize("levels", [(19e-6, 20e-6, 21e-6, 22e-6), (22e-6, 21e-6, 20e-6, 19e-6)])
+def test_macro_ripple_shows_the_least_source(levels, tmp_path, monkeypatch, capsys):
+    ripple_raw(tmp_path, 0.002, 0.0, levels=levels, reference=False)
+    found = run("macro_ripple", tmp_path, monkeypatch, capsys)
+    assert found["source_ua"] == pytest.approx(19, rel=1e-3)
+
+
+def test_macro_ripple_of_a_dead_core_fails(tmp_path, monkeypatch):
+    ripple_raw(tmp_path, 0.002, 0.0, levels=(0.5e-6,) * 4, reference=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="not running"):
+        post.macro_ripple()
+
+
+def test_macro_ripple_run_that_stops_early_fails(tmp_path, monkeypatch):
+    ripple_raw(tmp_path, 0.002, 0.0, end=post.RIPPLE_END - 3e-6, reference=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        post.macro_ripple()
 
 
 def function_raw(folder, margins):

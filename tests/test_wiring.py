@@ -78,3 +78,42 @@ def test_replicas_only_sense_the_macro():
     for words in replicas:
         if words[0].startswith("xrep_"):
             assert all(node in sensed or node == "0" for node in words[1:5]), " ".join(words)
+
+
+def deck_lines(path):
+    """Lines of a deck after its title, with its includes read in place, except the probed copy of the macro."""
+    lines = []
+    for raw in path.read_text().splitlines()[1:]:
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.lower().split()
+        if words[0] == ".include" and words[1] != "benches/wavmir_probed.spice":
+            lines += deck_lines(ROOT / words[1])
+        else:
+            lines.append(" ".join(words))
+    return lines
+
+
+def macro_form(lines):
+    """A probed deck as it reads around the macro itself, which has no ammeter in the reference feed."""
+    kept = []
+    for line in lines:
+        if line == ".include benches/wavmir_probed.spice":
+            continue
+        if line.startswith("xdut "):
+            line = line.replace(" wavmir_probed", " wavmir")
+        kept.append(line.replace(" i(v.xdut.vion_ref)", ""))
+    return kept
+
+
+def test_macro_ripple_deck_runs_the_ripple_testbench():
+    macro = deck_lines(ROOT / "benches/macro_ripple.sp")
+    assert macro == macro_form(deck_lines(ROOT / "benches/ripple.sp"))
+    assert [line for line in macro if line.startswith("xdut ")][0].split()[-1] == "wavmir"
+
+
+def test_a_changed_ripple_deck_is_seen(tmp_path):
+    changed = tmp_path / "macro_ripple.sp"
+    changed.write_text((ROOT / "benches/macro_ripple.sp").read_text().replace("sin(0 0.05", "sin(0 0.04", 1))
+    assert deck_lines(changed) != macro_form(deck_lines(ROOT / "benches/ripple.sp"))

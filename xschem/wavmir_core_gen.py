@@ -53,11 +53,6 @@ RESISTOR = ('R1', 'nres', 'vss', '2e-6', '47.65e-6', 'core resistor, sets 10.0 u
 RESISTOR_LOW = ('R2', 'vbp', 'vbp_high', '0.5e-6', '8e-6', 'one vb current lifts vbp_high, so the wide cascodes keep the feeds at mp1c\'s vds', 7, 1)
 RESISTOR_K = ('R3', 'vbp_high', 'vbp_k', '0.5e-6', '2e-6', 'a little more for mpkc, which sits in a wide-swing diode', 8, 1)
 
-WIRE_LOADS = [
-    ('C1', 'pd', '20f', 11, 2), ('C2', 'pd_b', '20f', 12, 2),
-    ('C3', 'ion_ref', '10f', 3, 2), ('C4', 'ion_vb', '10f', 4, 2),
-]
-
 PORTS = [('vdd', 'iopin'), ('vss', 'iopin'), ('en', 'ipin'), ('pd', 'opin'), ('pd_b', 'opin'),
          ('ion_ref', 'opin'), ('ion_vb', 'opin')]
 
@@ -112,12 +107,6 @@ def schematic():
         out.append(label(x, y - 30, top, 1))
         out.append(label(x, y + 30, bottom, 1))
         out.append(f'T {{{note}}} {x - 70} {y + 45} 0 0 0.15 0.15 {{}}\n')
-    for name, net, value, col, row in WIRE_LOADS:
-        x, y = place(col, row)
-        out.append(f'C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}\n')
-        out.append(label(x, y - 30, net, 1))
-        out.append(label(x, y + 30, 'vss', 1))
-        out.append(f'T {{estimated wire load}} {x - 70} {y + 45} 0 0 0.15 0.15 {{}}\n')
     return ''.join(out)
 
 
