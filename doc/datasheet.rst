@@ -23,7 +23,7 @@ Block diagram
                                 (C to vss)                           (C to vdd)
                             isnk0 .. isnk7                       isrc0 .. isrc3
 
-The core (wavmir_core) delivers its current twice to the bank, once into the reference branch (ion_ref) and once into the VB diode (ion_vb). The bank (wavmir_nbank, drawn) holds the VB generator and the sink array, and sinks two feed currents from the source mirror (wavmir_psrc, drawn), which builds its own reference and VB line from them. The four filters sit in the macro netlist, spice/wavmir.spice, as two drawn cells of fixed sizes: wavmir_filter_n on vgn and vbn with its capacitor to vss, and wavmir_filter_p on vgp and vbp with its capacitor to vdd.
+The core (wavmir_core, drawn) delivers its current twice to the bank, once into the reference branch (ion_ref) and once into the VB diode (ion_vb). The bank (wavmir_nbank, drawn) holds the VB generator and the sink array, and sinks two feed currents from the source mirror (wavmir_psrc, drawn), which builds its own reference and VB line from them. The four filters sit in the macro netlist, spice/wavmir.spice, as two drawn cells of fixed sizes: wavmir_filter_n on vgn and vbn with its capacitor to vss, and wavmir_filter_p on vgp and vbp with its capacitor to vdd.
 
 Pins
 ----
@@ -86,7 +86,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Unless a figure names another run, every figure below comes from ``signoff run signoff/wavmir.toml`` (``make signoff``, run by .ci/run on a clean clone) at commit d514b65, at the four locked corners: tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, bcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Typical is tt, and minimum and maximum are taken over the four corners. In the source column, *extracted* means the whole macro on transistors with the bank, the source mirror and both filter cells simulated from their extracted layouts (capacitance only) and the core from its schematic, *schematic* means schematics alone, and *model* means the Verilog-A model. Every output sits on its next-stage load (see below) unless a pin voltage is given. A dash marks a figure taken at one corner only.
+Unless a figure names another run, every figure below comes from ``signoff run signoff/wavmir.toml`` (``make signoff``, run by .ci/run on a clean clone) at commit b53d23e, at the four locked corners: tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, bcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Typical is tt, and minimum and maximum are taken over the four corners. In the source column, *extracted* means the whole macro on transistors with all five blocks (the core, the bank, the source mirror and both filter cells) simulated from their extracted layouts (capacitance only) and no wiring between the blocks, *schematic* means schematics alone, and *model* means the Verilog-A model. Every output sits on its next-stage load (see below) unless a pin voltage is given. A dash marks a figure taken at one corner only.
 
 .. list-table::
    :header-rows: 1
@@ -198,17 +198,17 @@ Unless a figure names another run, every figure below comes from ``signoff run s
      - extracted
    * - Source ripple, peak against the settled current
      - 50 mV, 20 MHz on VDD
-     - 0.189
-     - 0.254
-     - 0.397
+     - 0.192
+     - 0.258
+     - 0.406
      - %
      - 1
      - extracted
    * - Source ripple, peak against the settled current
      - 50 mV, 40 MHz on VDD
-     - 0.222
-     - 0.325
-     - 0.541
+     - 0.226
+     - 0.331
+     - 0.555
      - %
      - 1
      - extracted
@@ -255,7 +255,7 @@ Unless a figure names another run, every figure below comes from ``signoff run s
    * - Sink-to-sink error sigma, 50 fixed samples
      - tt
      - \-
-     - 0.508
+     - 0.446
      - \-
      - %
      - 1
@@ -264,7 +264,7 @@ Unless a figure names another run, every figure below comes from ``signoff run s
      - slow_cold
      - \-
      - \-
-     - 0.737
+     - 0.641
      - %
      - 1
      - extracted
@@ -280,7 +280,7 @@ Unless a figure names another run, every figure below comes from ``signoff run s
      -
      - 0.001
      - 0.044
-     - 0.876
+     - 0.873
      - uA
      - 1
      - extracted
@@ -295,16 +295,16 @@ Unless a figure names another run, every figure below comes from ``signoff run s
    * - Settling to 1% after a 1 us supply ramp
      -
      - 7.23
-     - 9.11
-     - 11.41
+     - 9.12
+     - 11.42
      - us
      - 20
      - extracted
    * - Settling to 1% after en rises
      -
-     - 7.79
-     - 9.63
-     - 11.91
+     - 7.82
+     - 9.67
+     - 11.97
      - us
      - 20
      - extracted
@@ -343,11 +343,11 @@ Unless a figure names another run, every figure below comes from ``signoff run s
 
 .. [#edge] slow_cold meets 1% from the start of the sweep at 0.2 V, so its edge is 0.2 V or lower.
 .. [#fit] The model testbench's fit of the bank alone and of the source mirror alone, both extracted, at each corner, printed by it as sink_ro_mohm and source_ro_mohm.
-.. [#psrr] The AC response of the worst output, as its AC current over its DC current per volt of AC on VDD and on the loads' supply, from ``make psrr`` at commit f7deafe with the drawn blocks extracted (the page on supply rejection of the outputs), swept from 1 kHz to 1 GHz. Its prediction of the ripple row at 20 MHz (0.05 V times the response) lies within 3% of the 20 MHz part of the ripple testbench's current at every corner, and the ripple figure is 0.02 to 0.08 points higher because the testbench also counts a small rectified shift of the mean. The ripple frequencies are where the AC prediction reaches 1%, so the ripple testbench reaches 1% a little lower.
+.. [#psrr] The AC response of the worst output, as its AC current over its DC current per volt of AC on VDD and on the loads' supply, from ``make psrr`` at commit f7deafe with the bank, the source mirror and the filters extracted and the core as its schematic (the page on supply rejection of the outputs), swept from 1 kHz to 1 GHz. Its prediction of the ripple row at 20 MHz (0.05 V times the response) lies within 3% of the 20 MHz part of the ripple testbench's current at every corner, and the ripple figure is 0.02 to 0.08 points higher because the testbench also counts a small rectified shift of the mean. The ripple frequencies are where the AC prediction reaches 1%, so the ripple testbench reaches 1% a little lower.
 
 .. figure:: sink_iv.png
 
-   The eight sinks against their pin voltage at each locked corner on the extracted bank, from the compliance testbench of the sign-off run at commit d514b65 (drawn by ``make plots``). The lower row is each sink's error against twice the core current. The curves of the eight sinks lie on top of each other.
+   The eight sinks against their pin voltage at each locked corner on the extracted bank, from the compliance testbench of the sign-off run at commit b53d23e (drawn by ``make plots``). The lower row is each sink's error against twice the core current. The curves of the eight sinks lie on top of each other.
 
 .. figure:: source_ripple.png
 
@@ -360,7 +360,7 @@ Unless a figure names another run, every figure below comes from ``signoff run s
 Supply rejection
 ----------------
 
-The sources hold against VDD through their cascodes and through the PMOS gate lines, whose filter capacitors tie vgp and vbp to VDD. Above 10 MHz their response rises steeply (at slow_cold from -23.9 dB/V at 20 MHz to -14.0 dB/V at 100 MHz), because each output carries a few fF of capacitance to nets that follow VDD inside the source mirror: mostly the cascodes' gate-drain overlap to vbp (about 5 fF a source) and the rest their drain junction in the n-well (about 2 fF). The supply rejection page sets each of these apart with AC runs that remove one at a time. 50 mV of ripple leaves 1% on a source from 100 MHz at slow_cold, 171 MHz at tt, 210 MHz at slow_hot and 260 MHz at fast_hot upwards (AC prediction, ``make psrr`` at commit f7deafe), and the ripple testbench holds the sources to 0.397% at 20 MHz and 0.541% at 40 MHz (slow_cold, the worst corner). Each further fF from an output to VDD in the integrator's wiring adds about 1 dB at 40 MHz.
+The sources hold against VDD through their cascodes and through the PMOS gate lines, whose filter capacitors tie vgp and vbp to VDD. Above 10 MHz their response rises steeply (at slow_cold from -23.9 dB/V at 20 MHz to -14.0 dB/V at 100 MHz), because each output carries a few fF of capacitance to nets that follow VDD inside the source mirror: mostly the cascodes' gate-drain overlap to vbp (about 5 fF a source) and the rest their drain junction in the n-well (about 2 fF). The supply rejection page sets each of these apart with AC runs that remove one at a time. 50 mV of ripple leaves 1% on a source from 100 MHz at slow_cold, 171 MHz at tt, 210 MHz at slow_hot and 260 MHz at fast_hot upwards (AC prediction, ``make psrr`` at commit f7deafe), and the ripple testbench holds the sources to 0.406% at 20 MHz and 0.555% at 40 MHz (slow_cold, the worst corner, in the sign-off run at commit b53d23e). Each further fF from an output to VDD in the integrator's wiring adds about 1 dB at 40 MHz.
 
 A sink pin sits on its load, which runs from the rippled supply in every testbench, so above about 1 MHz a sink's current follows its own output capacitance times the load's supply ripple. 50 mV on the loads' supply then leaves 1% on a sink from 7.2 MHz at slow_cold, 10.3 MHz at slow_hot, 11.8 MHz at tt and 17.7 MHz at fast_hot upwards. With the loads on a quiet supply the sinks' response at 20 MHz is -40.5 to -33.7 dB/V. The specification's ripple row covers the sources only.
 
@@ -401,6 +401,33 @@ The core follows the constant-gm law, so its current varies as one over the rppd
 
 Over mismatch, 200 fixed samples of the core alone on its schematic at tt (``make core-spread`` at commit 92d0950) give a mean of 10.004 uA with a sigma of 0.119 uA (1.19%), and mean plus and minus three sigma spans 9.647 to 10.362 uA. The least sample was 9.648 uA and the greatest 10.344 uA. Mismatch at the other corners was not run for the core current. The coefficients in the table come from the model testbench's fit at each corner (the core alone from -40 to 85 C in 25 C steps, and over VDD plus and minus 60 mV).
 
+A client of the core, a device of MN1's size at MN1's current density, takes a transconductance that depends on how it is biased. The client gm record (``make client-gm`` at commit c91e872, tt and 1.2 V, every block extracted) holds two clients at -40, 27 and 85 C for each resistor corner: one NMOS whose gate shares the core's ngate with its drain at 0.6 V, and two diode-connected NMOS in parallel on a 20 uA source output. The spread is the greatest gm less the least over the three temperatures, divided by the gm at 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Resistor corner
+     - Gate-line client at 27 C (uS)
+     - Its spread (%)
+     - Diode client at 27 C (uS)
+     - Its spread (%)
+   * - typ
+     - 171.5
+     - 3.88
+     - 157.7
+     - 0.63
+   * - wcs
+     - 157.9
+     - 3.95
+     - 144.3
+     - 0.62
+   * - bcs
+     - 188.0
+     - 3.78
+     - 174.1
+     - 0.64
+
 Bias of the cascodes
 --------------------
 
@@ -431,11 +458,11 @@ The bottoms sit about 50 mV above VDSAT at tt and about 32 to 38 mV above it at 
 Start-up and enable
 -------------------
 
-The core starts from its own injector as the supply ramps, and the outputs settle to 1% of their final value within 11.4 us of the end of a 1 us ramp at slow_cold, the slowest corner. A 100 us ramp settles before its end at every corner. With en low every gate line sits within 3.3 mV of its off rail and the macro draws at most 0.88 uA (fast_hot). After en rises the outputs settle within 11.9 us (slow_cold).
+The core starts from its own injector as the supply ramps, and the outputs settle to 1% of their final value within 11.4 us of the end of a 1 us ramp at slow_cold, the slowest corner. A 100 us ramp settles before its end at every corner. The core's own configuration holds the same row on the drawn core alone (11.37 us at slow_cold, the other blocks as schematics). With en low every gate line sits within 3.3 mV of its off rail and the macro draws at most 0.87 uA (fast_hot). After en rises the outputs settle within 12.0 us (slow_cold).
 
 .. figure:: startup_enable.png
 
-   Start-up after a 1 us supply ramp, and en falling at 40 us and rising at 70 us, at slow_cold and fast_hot, from the startup and enable testbenches of the sign-off run at commit d514b65.
+   Start-up after a 1 us supply ramp, and en falling at 40 us and rising at 70 us, at slow_cold and fast_hot, from the startup and enable testbenches of the sign-off run at commit b53d23e.
 
 Next-stage loads
 ----------------
@@ -445,7 +472,7 @@ Every testbench loads each output with a model of its next stage (benches/loads.
 Area
 ----
 
-Every block but the core is drawn. The areas of the drawn cells are those that ``signoff run`` on each cell's configuration reports for its layout in the sign-off run at commit d514b65 (doc/wavmir_nbank.png and doc/wavmir_psrc.png). The core is not drawn yet, so its area is an estimate by ``scripts/area.py``, which reads the drawn areas from those reports. It sums the core's device area (W times L of every MOS and rppd) and multiplies it by the layout density of the drawn bank, 4.34 um2 of layout for each um2 of device, and adds each MIM capacitor's plate with a 1.5 um ring.
+Every block is drawn. The areas are those that ``signoff run`` on each cell's configuration reports for its layout in the sign-off run at commit b53d23e, summed by ``scripts/area.py`` (doc/wavmir_core.png, doc/wavmir_nbank.png and doc/wavmir_psrc.png). The device area is W times L of every MOS and rppd. The whole macro is not assembled yet, so its area is the sum of its cells, without the wiring between them.
 
 .. list-table::
    :header-rows: 1
@@ -454,36 +481,76 @@ Every block but the core is drawn. The areas of the drawn cells are those that `
    * - Block
      - Device area (um2)
      - Area (um2)
-     - How
+     - Outline (um)
    * - wavmir_nbank
      - 4591
      - 21424
-     - drawn, measured
+     - 266.9 x 80.3
    * - wavmir_psrc
      - 958
      - 9304
-     - drawn, measured
+     - 205.6 x 45.3
    * - wavmir_core
      - 2274
-     - 9860
-     - estimated
+     - 11672
+     - 241.9 x 48.3
    * - Filters of vgn and vbn, two wavmir_filter_n
      - 96
      - 3375
-     - drawn, measured
+     - 39.8 x 42.4 each
    * - Filters of vgp and vbp, two wavmir_filter_p
      - 244
      - 11491
-     - drawn, measured
-   * - Total
+     - 75.8 x 75.8 each
+   * - Sum of the cells
      -
-     - 55454
-     - estimated
+     - 57266
+     -
+
+Parasitics of the drawn blocks
+------------------------------
+
+Every block is simulated from Magic's extraction of its layout with capacitance only (``signoff extract`` on each block's configuration). Besides the wiring capacitance of each net, the extracted netlists hold one net per rppd body, named after its position (for example net_0_275_n10 in the core), which no device terminal touches. Magic extracts each rppd as a two-terminal device between its heads and gives the poly under the silicide block a node of its own, to which it assigns the body's capacitance to the substrate and to the wiring above. The kit's rppd model already carries the body's area and perimeter capacitance to its bulk terminal (its a1, a2, p1 and p2 terms), so these nets are not wiring faults and must not be joined to anything. A floating body loads a net only through its small coupling to that net in series with its much larger capacitance to vss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 14 46
+
+   * - Block
+     - Resistor
+     - Body to vss (fF)
+     - Largest coupling to a net (fF)
+   * - wavmir_core
+     - R1
+     - 14.8
+     - nres 1.19, ngate 0.17
+   * - wavmir_core
+     - R2, R3
+     - 1.28, 0.32
+     - vbp, vbp_high and vbp_k, 0.03 or less
+   * - wavmir_nbank
+     - rfeed, rlink
+     - 2.33, 0.08
+     - ion_vb 0.08, vbn_feed 0.07
+   * - wavmir_psrc
+     - rref, rlink
+     - 1.91, 0.08
+     - iop_vb 0.05
+   * - wavmir_filter_n
+     - three pieces of R
+     - 4.2 to 4.6 each
+     - the next piece 0.34, rail 0.22
+   * - wavmir_filter_p
+     - four pieces of R
+     - 8.1 to 8.9 each
+     - the next piece 0.65, rail 0.41
+
+The figures come from ``signoff extract`` of each block's configuration at commit 2d910d8. The largest load that a body puts on a live net is about 1.2 fF (nres in the core), which moves no row.
 
 Integration
 -----------
 
-The drop budgets of the drawn blocks assume the supply feed points of their layouts. The bank's topmetal1 vss plate is fed at its left end, where its vss pin lies, and the source mirror's topmetal1 vdd plate at its right end, where its vdd pin lies. Fed elsewhere, the drop pattern changes (the sink and source error budgets). Each output must stay on its next-stage load's side with as little capacitance to VDD as the routing allows, because every fF from a source to VDD adds about 1 dB to its response at 40 MHz.
+The drop budgets of the drawn blocks assume the supply feed points of their layouts. The bank's topmetal1 vss plate is fed at its left end, where its vss pin lies, and the source mirror's topmetal1 vdd plate at its right end, where its vdd pin lies. The core's topmetal1 vdd plate is fed at its right end, where its vdd pin lies. The core's 1x source and R1 return to its substrate ring through one sense run of their own, so no other return flows between them wherever the core's vss is fed on that ring. The core is drawn to lie along the bank's south edge, with ion_ref, ion_vb, pd and pd_b on the edge that faces the bank and en on the far edge. Fed elsewhere, the drop pattern changes (the sink and source error budgets). Each output must stay on its next-stage load's side with as little capacitance to VDD as the routing allows, because every fF from a source to VDD adds about 1 dB to its response at 40 MHz.
 
 Behavioural model
 -----------------
@@ -498,9 +565,9 @@ with dT the temperature less tnom and s(en) a smooth switch at half the supply. 
 
 where V is the pin voltage (for a source, its drop from VDD), r the output's ratio to the core current, R_o its output resistance at I_0 and pin voltage V_pin, and k(x) = tanh(x^s)^(1/s) its knee, with a knee voltage V_k that moves with temperature. The supply carries the quiescent current as a multiple of the core current, besides the sources' currents.
 
-The model testbench (``model`` in signoff/wavmir.toml) fits every parameter at each corner from runs of the blocks alone at that corner: the core on the bank's input voltages over temperature and supply, the bank (extracted) on ideal core currents with every sink pin swept, and the source mirror on the bank's feed currents with every source pin swept, each at the corner's temperature and at the far end of the temperature range for the knees' drift. It then runs the fitted model and the whole macro on transistors on the same sweep and prints the worst error between them. The fit holds the transistors within 0.13% on the sinks and 0.20% on the sources from 0.4 to 1.0 V (the sign-off run at commit d514b65). A wiring slip of the macro that no block run sees, the outputs of the two NMOS gate-line filters exchanged, gives 60 to 110% and is caught (tests/faults/filters_exchanged.patch).
+The model testbench (``model`` in signoff/wavmir.toml) fits every parameter at each corner from runs of the blocks alone at that corner: the core on the bank's input voltages over temperature and supply, the bank (extracted) on ideal core currents with every sink pin swept, and the source mirror on the bank's feed currents with every source pin swept, each at the corner's temperature and at the far end of the temperature range for the knees' drift. It then runs the fitted model and the whole macro on transistors on the same sweep and prints the worst error between them. The fit holds the transistors within 0.13% on the sinks and 0.20% on the sources from 0.4 to 1.0 V (the sign-off run at commit b53d23e). A wiring slip of the macro that no block run sees, the outputs of the two NMOS gate-line filters exchanged, gives 60 to 110% and is caught (tests/faults/filters_exchanged.patch).
 
-Away from the corner it was fitted at, the model was swept over VDD from 1.08 to 1.32 V and over -40 to 85 C in 5 C steps at each corner, and checked against the transistors at -40 C and 1.08 V, 27 C and 1.2 V, and 85 C and 1.32 V (``make model-record`` at commit 1c56d5a, the model record page). The worst sink error of those checks is 0.48% and the worst source error 0.53%, both at fast_hot, -40 C, 1.08 V.
+Away from the corner it was fitted at, the model was swept over VDD from 1.08 to 1.32 V and over -40 to 85 C in 5 C steps at each corner, and checked against the transistors at -40 C and 1.08 V, 27 C and 1.2 V, and 85 C and 1.32 V (``make model-record`` at commit 1c56d5a with the bank extracted and the other blocks as schematics, the model record page). The worst sink error of those checks is 0.48% and the worst source error 0.53%, both at fast_hot, -40 C, 1.08 V.
 
 The model is static. It holds no start-up or enable timing, no output capacitance or impedance at frequency, no supply rejection at frequency, no noise and no mismatch, and it is valid over the operating conditions above only.
 
@@ -508,9 +575,9 @@ What is not covered
 -------------------
 
 - Noise was not simulated.
-- The core is not drawn, so its part of every figure is schematic with estimated wire loads and its area is an estimate. The other blocks' figures come from their capacitance-only extraction, and the wire and via resistance of the bank and the source mirror was checked once outside CI (the resistance extraction page: 0.384% and 0.398% on the sink row, 0.440% and 0.350% on the source row, at slow_hot and fast_hot). The filters' wiring resistance was not extracted.
-- The whole macro is not assembled as one layout, so its area is the sum of the blocks' and no wiring between the blocks is extracted.
-- Mismatch was run for the sink pair (50 samples at tt and at slow_cold in sign-off, and 200 samples of the extracted bank at slow_cold give 0.711%, ``signoff sim signoff/wavmir.toml mismatch --corner slow_cold --samples 200`` at commit 2d1040b) and for the core current at tt. The sources' mismatch and the core spread at other corners were not run.
+- Every block's figures come from its capacitance-only extraction. The wire and via resistance of the bank, the source mirror and the core was checked once outside CI (the resistance extraction page at commit cc162a6: 0.384% and 0.398% on the sink row with the bank so extracted, 0.440% and 0.350% on the source row with the source mirror so extracted, and the core current 0.056 to 0.096% lower with the core so extracted). The filters' wiring resistance was not extracted.
+- The whole macro is not assembled as one layout, so its area is the sum of the blocks' and no wiring between the blocks is extracted. Its own configuration holds the supply ripple row on the schematic and lists it as pending until the blocks are assembled.
+- Mismatch was run for the sink pair (50 samples at tt and at slow_cold in sign-off, and 200 samples of the extracted bank at slow_cold give 0.711%, ``signoff sim signoff/wavmir.toml mismatch --corner slow_cold --samples 200`` at commit 2d1040b) and for the core current at tt. The core current's mismatch record ran on the core's schematic, before the core was drawn. The sources' mismatch and the core spread at other corners were not run.
 - Supply ripple is held to 1% on the sources at 20 and 40 MHz. The sinks are not held to it, and above about 7 MHz their loads' own supply ripple moves them by more than 1% (see Supply rejection).
-- The short testbenches were also run at 60 crossings of process, temperature, supply and resistor corner outside CI (the crossings page), at commit 5266c66, before the source mirror and filters were drawn. No other crossing was run.
+- The short testbenches were also run at 60 crossings of process, temperature, supply and resistor corner outside CI (the crossings page), at commit 5266c66, before the source mirror, the filters and the core were drawn. No other crossing was run.
 - There is no trim of the core resistor, so the absolute current is untrimmed, and no ESD or pad structure is part of the macro.

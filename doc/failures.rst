@@ -132,3 +132,8 @@ Metal1 area and a topmetal1 sliver in the first drawn core
 -----------------------------------------------------------
 
 The same run found seventeen M1.d errors and twelve TM1.a errors. The 0.3 um wide start-up, pull-down and injector devices, the end contacts of MPSU and the unused gate contacts of the turned inverter devices carry metal1 of about 0.06 um2, and the well-tie stacks under the vdd plate put topmetal1 pads 0.06 um past the plate's edge. The script pads each contact outwards from its gate, and the plate was grown to cover the pads.
+
+Core current lowered by the first nres route
+--------------------------------------------
+
+The first resistance extraction of the drawn core gave a core current 0.21% (slow_cold) to 0.30% (slow_hot) below the capacitance-only figure, where the script's comments had put the k side's wiring under 0.1%. Shorting the extracted wire resistors one net at a time showed about 16 ohm in series with r1 on nres: each k unit's source reached the track through a single via2, and the track met r1's high head through a two-cut via2 landing (11.6 ohm). Each k column now carries a metal3 strap with a via2 on every site, nres runs on metal3 and metal4 in parallel, and a field of via2 lands it on r1. The record then gives -0.056 to -0.096%, within the 0.1% that the script budgets for the sense offset and the series wiring together (``make rcx`` at commit cc162a6).

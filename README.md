@@ -4,9 +4,11 @@ wavmir is a constant-gm bias macro for the 1.2 V analog section of a transceiver
 
 The cascodes are biased wide-swing. Each mirror has a VB diode of the cascodes' type and length that carries one unit current in a fraction of a unit cascode's width (1/8 for the NMOS bank, 0.133 for the PMOS mirror), so the bottom devices sit a little above VDSAT at every corner. Each reference branch is a wide-swing cascode diode with a level shift in its gate path, so the bottom reference device sees the drain voltage of the outputs. The NMOS shift is a follower. The PMOS shift is the difference of two NMOS VGS on one source node, which no process corner moves, because the iop_ref feed needs a small shift where the PMOS threshold is high and the reference cascode a large one where it is low. The cascodes that define a current (both reference cascodes, the iop_ref feed and the core's feeds) are four units wide, each on a gate line one VB current times an rppd away from the units' line, so their sources sit where the units' do with less VDSAT. Replica devices in the testbenches print the VDS above VDSAT of each of these cascodes from the macro's node voltages. Every gate line passes an RC filter whose capacitor ties NMOS lines to ground and PMOS lines to VDD.
 
-Every block but the core is drawn, each by a short Magic script on the kit's generators that sources the shared drawing procedures of layout/draw.tcl. The bank (wavmir_nbank) is drawn by layout/wavmir_nbank.tcl. Its twenty bottoms lie in one row of one orientation, each sink's two units point-symmetric about the reference at the centre, with single-finger dummies at the ends. Each sink's two cascodes sit side by side at its own pin, and every bottom's source climbs to a topmetal1 plate through an identical via stack, which holds the worst source difference between a sink unit and the reference to 29 uV at slow_hot and fast_hot (arithmetic in the script's comments). The bank's vss plate is fed at its left end, where its vss pin lies, and the macro must feed it there. The bank covers 21424 um2 (doc/wavmir_nbank.png).
+Every block is drawn, each by a short Magic script on the kit's generators that sources the shared drawing procedures of layout/draw.tcl. The bank (wavmir_nbank) is drawn by layout/wavmir_nbank.tcl. Its twenty bottoms lie in one row of one orientation, each sink's two units point-symmetric about the reference at the centre, with single-finger dummies at the ends. Each sink's two cascodes sit side by side at its own pin, and every bottom's source climbs to a topmetal1 plate through an identical via stack, which holds the worst source difference between a sink unit and the reference to 29 uV at slow_hot and fast_hot (arithmetic in the script's comments). The bank's vss plate is fed at its left end, where its vss pin lies, and the macro must feed it there. The bank covers 21424 um2 (doc/wavmir_nbank.png).
 
 The source mirror (wavmir_psrc) is drawn by layout/wavmir_psrc.tcl. Its ten bottoms (eight source units, the reference and the shift diode) and a spare cell lie in one row in one n-well, each source's two units point-symmetric about the reference at the centre, with single-finger dummies at the ends. Every bottom's source climbs to a topmetal1 vdd plate through identical via stacks, which holds the worst source difference between a source unit and the reference to 6.6 uV (arithmetic in the script's comments), with the plate fed at its right end where the vdd pin lies. The shift current leaves the shift diode on one wide vgp_raw track, and every other vgp_raw tap is taken from one point. Each source's two cascodes sit side by side at its pin, and the outputs leave on the top edge clear of vdd, vgp, vbp and the well. The level-shift NMOS devices sit in a strip of their own beside the well. The source mirror covers 9304 um2 (doc/wavmir_psrc.png).
+
+The core (wavmir_core) is drawn by layout/wavmir_core.tcl as a flat strip of 242 x 48 um, meant to lie along the bank's south edge. Its five PMOS mirror devices are ten units of four fingers in one row in one n-well, each device two units at equal distances either side of the centre, so all five share one centroid, with single-finger dummies at the ends. Every unit's sources climb to a topmetal1 vdd plate through identical via stacks, and the plate is fed at its right end, where the vdd pin lies. The 1:4 NMOS pair is one row of five 24/4 um units (K K 1 K K) with single-finger dummies, the 1x unit at the centre, and R1 is one straight rppd below it. The 1x source and R1's low end meet at one sense point, whose run to vss carries their current alone, so the 1x device's own source path puts 11 to 27 uV on its source over the corners, at most 0.05% of the core current (arithmetic in the script's comments). The cascodes and the VB diode sit beside the mirror in the same well, the K-side NMOS cascode beside the pair, and the start-up injector, the enable buffer and the pull switches in a strip of their own with their own ties. ion_ref, ion_vb, pd and pd_b leave on the north edge, which faces the bank, and en on the south edge. The core covers 11672 um2 (doc/wavmir_core.png).
 
 The four gate-line filters are two drawn cells of fixed sizes, wavmir_filter_n on vgn and vbn (capacitor to vss) and wavmir_filter_p on vgp and vbp (capacitor to vdd), both drawn by layout/wavmir_filters.tcl. Each rppd is split into straight kit resistors joined on metal2, three of 31.82 um in wavmir_filter_n and four of 61.05 um in wavmir_filter_p, which come within 0.02% of one 96 um or 245 um resistor once the heads of the joins are counted. The resistors run under the cap_cmim (36 um and 72 um square), whose Metal5 bottom plate lies on the rail and shields them.
 
@@ -27,7 +29,7 @@ The four gate-line filters are two drawn cells of fixed sizes, wavmir_filter_n o
 
 ## Results
 
-The figures below come from `signoff run signoff/wavmir.toml` at commit d514b65, run by .ci/run on a clean clone, at the four locked corners (tt, slow_cold, slow_hot, fast_hot), with every output on its next-stage load. The bank, the source mirror and both filter cells are simulated from their extracted layouts (capacitance only) and the core from its schematic, so every figure is extracted for those four blocks and schematic for the core. signoff labels each row "on the schematic" while any cell is still a schematic. Each figure is the worst over the corners unless a corner is named.
+The figures below come from `signoff run signoff/wavmir.toml` at commit b53d23e, run by .ci/run on a clean clone, at the four locked corners (tt, slow_cold, slow_hot, fast_hot), with every output on its next-stage load. All five blocks (the core, the bank, the source mirror and both filter cells) are simulated from their extracted layouts (capacitance only), so every figure is extracted, block by block. The wiring between the blocks is not drawn yet and is not in any figure. Each figure is the worst over the corners unless a corner is named.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -35,12 +37,12 @@ The figures below come from `signoff run signoff/wavmir.toml` at commit d514b65,
 | Output error against twice its reference branch | at most 1% | 0.282% | fast_hot |
 | Sink error, outputs 0.4 to 1.0 V | at most 1% | 0.399% | tt |
 | Settled output shift after a 100 mV step | at most 1% | 0.474% | slow_cold |
-| Source ripple, 50 mV at 20 MHz on VDD, source mirror and filters drawn | at most 1% | 0.397% | slow_cold |
+| Source ripple, 50 mV at 20 MHz on VDD | at most 1% | 0.406% | slow_cold |
 | Settling after a 1 us or 100 us ramp | at most 20 us | 11.4 us | slow_cold, 1 us ramp |
-| Settling after en rises | at most 20 us | 11.9 us | slow_cold |
+| Settling after en rises | at most 20 us | 12.0 us | slow_cold |
 | Least output current at the end of a run | at least 10 uA | 12.3 uA | slow_cold |
 | Gate line distance from its off rail, en low | at most 20 mV | 3.3 mV | fast_hot |
-| Sink-to-sink sigma, 50 samples | at most 1% | 0.508% | tt |
+| Sink-to-sink sigma, 50 samples | at most 1% | 0.446% | tt |
 | Quiescent current | at most 140 uA | 122 uA | tt |
 | Reference loop phase margin | at least 60 deg | 69.9 deg | fast_hot |
 | Core loop gain peak | at most -2 dB | -4.97 dB | slow_hot |
@@ -52,9 +54,9 @@ The same run prints these measured figures, with limits of the project's own whe
 
 | Figure | Limit | Least | Greatest |
 |---|---|---|---|
-| Source ripple, 50 mV at 40 MHz on VDD | at most 1% | | 0.541% (slow_cold) |
-| Sink mismatch sigma at slow_cold, 50 samples | at most 1% | | 0.737% (slow_cold) |
-| Supply current with en low | at most 1 uA | | 0.876 uA (fast_hot) |
+| Source ripple, 50 mV at 40 MHz on VDD | at most 1% | | 0.555% (slow_cold) |
+| Sink mismatch sigma at slow_cold, 50 samples | at most 1% | | 0.641% (slow_cold) |
+| Supply current with en low | at most 1 uA | | 0.873 uA (fast_hot) |
 | Core current (uA) | none | 6.17 (slow_cold) | 15.2 (fast_hot) |
 | Sink compliance edge (V) | none | 0.2 (slow_cold, where the sweep starts) | 0.343 (slow_hot) |
 | Core supply spare below the corner's VDD (mV) | none | 181 | 501 |
@@ -72,20 +74,22 @@ The same run prints these measured figures, with limits of the project's own whe
 | Verilog-A model against transistors, sources 0.4 to 1.0 V below VDD (%) | at most 2% | 0.025 (tt) | 0.2 (slow_hot) |
 | Verilog-A model against transistors, quiescent current (%) | none | 0.18 (fast_hot) | 1.82 (slow_hot) |
 
-Each drawn cell is also judged alone by a configuration of kind analog, with its row on the extracted cell and the rest of the macro as schematics. In the same CI run every one ends SIGNOFF PASS with zero DRC errors in the kit's deck and an LVS match, and the planted layout faults of the bank and of the source mirror are caught by LVS.
+Each drawn cell is also judged alone by a configuration of kind analog, with its row on the extracted cell and the rest of the macro as schematics. In the same CI run every one ends SIGNOFF PASS with zero DRC errors in the kit's deck and an LVS match, and the planted layout faults of the core, the bank and the source mirror are caught by LVS. The whole macro's configuration (wavmir_macro) holds the locked supply ripple row on the macro as one drawn and extracted cell. Its blocks are not assembled yet, so the row runs on the schematic and is pending for want of a layout, and that configuration ends SIGNOFF OPEN.
 
 | Configuration | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Area |
 |---|---|---|---|---|---|---|---|
 | wavmir_nbank | Sink error, outputs 0.4 to 1.0 V | at most 1% | 0.399% | 0.390% | 0.391% | 0.381% | 21424 um2 |
 | wavmir_psrc | Source ripple, 50 mV at 20 MHz | at most 1% | 0.190% | 0.320% | 0.165% | 0.133% | 9304 um2 |
-| wavmir_filter_p | Source ripple, 50 mV at 20 MHz | at most 1% | 0.303% | 0.496% | 0.239% | 0.207% | 5746 um2 |
-| wavmir_filter_n | Settling after en rises | at most 20 us | 9.57 us | 11.8 us | 8.50 us | 7.75 us | 1688 um2 |
+| wavmir_filter_p | Source ripple, 50 mV at 20 MHz | at most 1% | 0.303% | 0.492% | 0.241% | 0.206% | 5746 um2 |
+| wavmir_filter_n | Settling after en rises | at most 20 us | 9.57 us | 11.8 us | 8.49 us | 7.75 us | 1688 um2 |
+| wavmir_core | Settling after a 1 us ramp (a 100 us ramp settles before its end) | at most 20 us | 9.08 us | 11.4 us | 7.91 us | 7.20 us | 11672 um2 |
+| wavmir_macro | Source ripple, 50 mV at 20 MHz, on the schematic | at most 1% | 0.267% | 0.460% | 0.206% | 0.171% | not drawn |
 
-One resistance extraction of each of the bank and the source mirror outside CI (`make rcx` at commit b19b55d) gives a sink error of 0.384% at slow_hot and 0.398% at fast_hot, and a source error of 0.440% and 0.350%, each within 0.02% of its capacitance-only figure (doc/rc_extraction.rst). The short benches were also run at 60 crossings of process, temperature, supply and resistor corner outside CI (`make crossings` at commit 5266c66, before the source mirror and filters were drawn), where every row that holds at every corner holds at every crossing (doc/crossings.rst).
+One resistance extraction of each of the bank, the source mirror and the core outside CI (`make rcx` at commit cc162a6) gives a sink error of 0.384% at slow_hot and 0.398% at fast_hot with the bank so extracted, and a source error of 0.440% and 0.350% with the source mirror so extracted, each within 0.02% of its capacitance-only figure. With the core so extracted the core current is 0.056% (slow_cold) to 0.096% (slow_hot) below its capacitance-only figure and the sink error moves by under 0.002% (doc/rc_extraction.rst). The short benches were also run at 60 crossings of process, temperature, supply and resistor corner outside CI (`make crossings` at commit 5266c66, with the bank extracted and the other blocks as schematics), where every row that holds at every corner holds at every crossing (doc/crossings.rst).
 
-On transistors with the drawn blocks extracted, `make psrr` at commit f7deafe records the response of the sources and the sinks to VDD from 1 kHz to 1 GHz (doc/psrr.rst). 50 mV of ripple leaves 1% on a source from 100 MHz (slow_cold) to 260 MHz (fast_hot) upwards, and on a sink, whose pin follows its load's supply, from 7.2 MHz (slow_cold) to 17.7 MHz (fast_hot). The sources' coupling above 10 MHz is each output's capacitance to nets that follow VDD inside the source mirror, mostly the cascodes' gate-drain overlap to vbp and the rest their drain junction in the n-well. The sink error budget (doc/sink_budget.rst) splits the sink row into output-conductance span, knee and reference offset (`make sink-split`), and doc/source_budget.rst gives the source row's budget.
+On transistors with the bank, the source mirror and the filters extracted and the core as its schematic, `make psrr` at commit f7deafe records the response of the sources and the sinks to VDD from 1 kHz to 1 GHz (doc/psrr.rst). 50 mV of ripple leaves 1% on a source from 100 MHz (slow_cold) to 260 MHz (fast_hot) upwards, and on a sink, whose pin follows its load's supply, from 7.2 MHz (slow_cold) to 17.7 MHz (fast_hot). The sources' coupling above 10 MHz is each output's capacitance to nets that follow VDD inside the source mirror, mostly the cascodes' gate-drain overlap to vbp and the rest their drain junction in the n-well. The sink error budget (doc/sink_budget.rst) splits the sink row into output-conductance span, knee and reference offset (`make sink-split`), and doc/source_budget.rst gives the source row's budget.
 
-The Verilog-A model (model/wavmir.va) is fitted at each corner by the model testbench from runs of the blocks alone and held to the whole macro on transistors. Through the model, `make model-record` sweeps every output over the supply and temperature ranges at each corner, with transistor checks at three points of each (worst 0.48%, doc/model_record.rst, at commit 1c56d5a). `make core-spread` records the core current over 200 mismatch samples at tt, 1.19% sigma (doc/core_spread.rst, at commit 92d0950).
+The Verilog-A model (model/wavmir.va) is fitted at each corner by the model testbench from runs of the blocks alone and held to the whole macro on transistors. Through the model, `make model-record` sweeps every output over the supply and temperature ranges at each corner, with transistor checks at three points of each, run with the bank extracted and the other blocks as schematics (worst 0.48%, doc/model_record.rst, at commit 1c56d5a). `make core-spread` records the core current over 200 mismatch samples of the core's schematic at tt, 1.19% sigma (doc/core_spread.rst, at commit 92d0950). `make client-gm` records the gm of a client that shares the core's gate line and of a diode client fed by a source output over -40 to 85 C at each resistor corner, which spread 3.8 to 4.0% and 0.6% (doc/client_gm.rst, at commit c91e872).
 
 The datasheet, doc/datasheet.rst, gives the electrical characteristics with minimum, typical and maximum over the corners, the absolute core current spread, the bias of the cascodes, area, timing, integration notes and what is not covered. Its plots (doc/sink_iv.png, doc/source_ripple.png, doc/startup_enable.png) are drawn by `make plots` from the raw files of a signoff run, and doc/psrr.png by `make psrr`.
 
@@ -110,7 +114,7 @@ make setup sim      # the function bench at tt, printing every output current
 make setup check    # pytest, the layout checks, then signoff run on every configuration in signoff/
 ```
 
-`make setup` makes a Python virtual environment in .venv with numpy, scipy, pytest, matplotlib and klayout. `make netlists` writes build/netlists/ from the xschem schematics, `make layout` draws the bank, the source mirror and the two filter cells into build/layout/, `make layout-rules` measures LU.b and the wide-metal spacing on each, `make fingers` compares their extracted finger counts and resistor pieces with the schematic's, and `make signoff` runs `signoff run` on each configuration. `make model` compiles the Verilog-A model with OpenVAF into build/model/. `make crossings`, `make rcx`, `make model-record`, `make psrr` and `make core-spread` run outside CI and rewrite their pages in doc/, `make sink-split` prints the split of the sink row, and `make plots` redraws the datasheet's plots. signoff/pending lists the items not met yet, with their reasons, and is empty.
+`make setup` makes a Python virtual environment in .venv with numpy, scipy, pytest, matplotlib and klayout. `make netlists` writes build/netlists/ from the xschem schematics, together with build/netlists/wavmir.spice, the whole macro followed by its leaves, `make layout` draws the five blocks into build/layout/, `make layout-rules` measures LU.b and the wide-metal spacing on each, `make fingers` compares their extracted finger counts and resistor pieces with the schematic's, and `make signoff` runs `signoff run` on each configuration. `make model` compiles the Verilog-A model with OpenVAF into build/model/. `make crossings`, `make rcx`, `make model-record`, `make psrr`, `make core-spread` and `make client-gm` run outside CI and rewrite their pages in doc/, `make sink-split` prints the split of the sink row, and `make plots` redraws the datasheet's plots. signoff/pending lists the items not met yet, with their reasons. It holds one item, the supply ripple row of the whole macro, which runs on its schematic until the blocks are assembled into one drawn cell.
 
 ## Tools
 
@@ -131,9 +135,9 @@ make setup check    # pytest, the layout checks, then signoff run on every confi
 | xschem/ | leaf schematics and symbols. The schematics and symbols of wavmir_core and wavmir_psrc, and the schematic of wavmir_sinks, are written by the scripts beside them (wavmir_core_gen.py, wavmir_psrc_gen.py, wavmir_sinks_gen.py) and say so. The others are drawn by hand |
 | spice/wavmir.spice | the macro, hand-written |
 | model/wavmir.va | the Verilog-A model, hand-written |
-| layout/ | the Magic scripts of wavmir_nbank, wavmir_psrc and the two filter cells, the shared drawing procedures (draw.tcl), the EXTBlock fix-up of their GDS and the picture script |
-| benches/ | ngspice decks, the next-stage loads and a copy of the macro with ammeters in the two reference feeds and replica devices for the margins |
-| scripts/ | ngspice batch runs and raw-file reader, the reader of what signoff sim prints, measurements, bench post-processing, the loop-gain bench, the model testbench and its fitter, the sink error split, the finger-count check, the LU.b and wide-metal measure, the area estimate, the plots, and the crossings, resistance-extraction, model, supply-rejection and core-spread records |
+| layout/ | the Magic scripts of wavmir_core, wavmir_nbank, wavmir_psrc and the two filter cells, the shared drawing procedures (draw.tcl), the EXTBlock fix-up of their GDS and the picture script |
+| benches/ | ngspice decks (benches/macro_ripple.sp runs the ripple testbench on the whole macro itself), the next-stage loads and a copy of the macro with ammeters in the two reference feeds and replica devices for the margins |
+| scripts/ | ngspice batch runs and raw-file reader, the reader of what signoff sim prints, measurements, bench post-processing, the loop-gain bench, the model testbench and its fitter, the sink error split, the finger-count check, the LU.b and wide-metal measure, the area estimate, the plots, and the crossings, resistance-extraction, model, supply-rejection, core-spread and client gm records |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review table, the design failures, the sink and source error budgets, the generated records and the pictures |
