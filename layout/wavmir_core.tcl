@@ -96,9 +96,10 @@ proc build {} {
     set k_sum 0.0
     foreach name {mnk1 mnk2 mnk3 mnk4} {
         set k_sum [expr {$k_sum + [dict get $pair_x $name]}]
+        puts [format "  %s: %+.3f" $name [dict get $pair_x $name]]
     }
     puts [format "  mn1: %+.3f" [dict get $pair_x mn1]]
-    puts [format "  k side (mnk1 to mnk4): %+.3f" [expr {$k_sum / 4.0}]]
+    puts [format "  k side together: %+.3f" [expr {$k_sum / 4.0}]]
 
     # gate bar over the pair, the 1x drains tied to it at both outer columns
     rect m1 -24.38 6.14 24.38 6.6
