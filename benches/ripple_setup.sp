@@ -1,6 +1,6 @@
-* macro and loads on a supply carrying 50 mV of sine at ripple_frequency from 25 us, shared by the ripple testbenches
+* loads on a supply carrying 50 mV of sine at ripple_frequency from 25 us, and en from that supply, shared by
+* the ripple testbenches, each of which places the macro as xdut
 
-.include benches/wavmir_probed.spice
 .include benches/loads.spice
 
 vramp ramp 0 pwl(0 0 1u {vdd})
@@ -9,7 +9,6 @@ rsupply supply vdd 1
 vload vload ramp sin(0 0.05 {ripple_frequency} 25u)
 renable supply en 1k
 
-xdut vdd 0 en isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 wavmir_probed
 xload vload isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 loaded_outputs
 
 .options method=gear reltol=1e-4

@@ -16,24 +16,20 @@ proc columns {x l nf first} {
     return $xs
 }
 
-# a metal2 run from y_from to a metal3 track, with the cut on the track
-proc tap {net x y_from} {
-    global track_y track_ends
-    set y [dict get $track_y $net]
+# a metal2 run from y_from to a metal3 track, with the cut on the track. the tracks are the channel's
+# unless the names of another pair of global dicts are given
+proc tap {net x y_from {tracks track_y} {ends track_ends}} {
+    upvar #0 $tracks track $ends end_list
+    set y [dict get $track $net]
     set end [expr {$y > $y_from ? $y + 0.21 : $y - 0.21}]
     rect m2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] $end
     vias [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}] 2 3
-    dict lappend track_ends $net $x
+    dict lappend end_list $net $x
 }
 
 # the same onto a metal3 bus of the start-up strip
 proc bus_tap {net x y_from} {
-    global bus bus_ends
-    set y [dict get $bus $net]
-    set end [expr {$y > $y_from ? $y + 0.21 : $y - 0.21}]
-    rect m2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] $end
-    vias [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}] 2 3
-    dict lappend bus_ends $net $x
+    tap $net $x $y_from bus bus_ends
 }
 
 # a metal1 pad and cut onto metal2 at x y
@@ -122,22 +118,22 @@ proc build {} {
     # r1 and the sense point
     # the 1x source and r1's low end meet at the resistor's low head, and one metal2 run from there to
     # the ring carries their current and no other, so whatever it drops is common to both sides. what
-    # lies between the 1x source and the head is the 1x device's own source path: 34 contacts on its
-    # middle column (22 ohm each at most, 0.65 ohm), the column's metal1 and metal2 with a 2 um metal3
-    # strap over it (about 0.2 ohm, current fed in along its length), about 28 via1 cuts (0.7 ohm) and
-    # 3 um of metal2 1.6 um wide (0.2 ohm), 1.75 ohm in all. a source offset on the 1x device moves the
-    # core current 1.7 to 3.3% per mV.
+    # lies between the 1x source and the head is the 1x device's own source path: 35 contacts on its
+    # middle column (22 ohm each at most, 0.63 ohm), the column's metal1 and metal2 with a 2 um metal3
+    # strap over it (about 0.2 ohm, current fed in along its length), 29 via1 cuts (0.69 ohm) and 4 um
+    # of metal2 1.6 um wide (0.26 ohm), 1.8 ohm in all. a source offset on the 1x device moves the core
+    # current 1.7 to 3.3% per mV.
     #   corner      core current   1x source offset   core current moved
-    #   tt          10.0 uA        17.5 uV            0.04% at 2.3 %/mV
-    #   slow_cold    6.2 uA        10.9 uV            0.04% at 3.3 %/mV
-    #   slow_hot    15.1 uA        26.4 uV            0.05% at 1.7 %/mV
-    #   fast_hot    15.2 uA        26.6 uV            0.05% at 1.7 %/mV
+    #   tt          10.0 uA        18.0 uV            0.04% at 2.3 %/mV
+    #   slow_cold    6.2 uA        11.2 uV            0.04% at 3.3 %/mV
+    #   slow_hot    15.1 uA        27.2 uV            0.05% at 1.7 %/mV
+    #   fast_hot    15.2 uA        27.4 uV            0.05% at 1.7 %/mV
     # under the 0.05 mV budget at every corner.
-    # the k side's wiring sits in series with r1 and offsets nothing: each k unit's middle column carries
-    # a metal3 strap with a via2 on every site, nres runs on metal3 and metal4 in parallel, and a field
-    # of via2 lands it on r1's high head. about 2.5 ohm against r1's 6.2 kohm lowers the core current
-    # by about 0.06% (1.43 times its share of r1), so sense offset and series wiring stay under 0.1%
-    # together. r1's heads are its own and the kit's model counts them.
+    # the k side's wiring sits in series with r1 and offsets nothing, but it lowers the core current.
+    # each k unit's middle column carries a metal3 strap with a via2 on every site, nres runs on metal3
+    # and metal4 in parallel, and six via2 land it on r1's high head. the budget for the sense offset and
+    # this wiring together is 0.1% of the core current, which make rcx checks; a first route with one
+    # via2 a unit and a two-cut landing took 0.21 to 0.30%.
     set r1_x 24.1
     set r1_y -9.0
     device r1 $r1_x $r1_y 90 rppd w 2 l 47.65 bar 0
@@ -235,9 +231,9 @@ proc build {} {
     pmos mirror_dummy_right $mirror_dummy_x $pmos_y 0 8 2 1
 
     # every unit's three source columns climb to the vdd plate through identical stacks of 23 contacts,
-    # about 19 cuts of each via1 to via4 and 8 topvia1:
-    #   22/23 + 4 * 20/19 + 4/8 = 5.7 ohm a column, 1.9 ohm a unit
-    # at 5 uA a unit the stacks drop 9.5 uV alike. the plate (topmetal1, 16 um wide) is fed at its right
+    # 19 via1, 18 cuts of each via2 to via4 and 9 topvia1:
+    #   22/23 + 20/19 + 3 * 20/18 + 4/9 = 5.8 ohm a column, 1.9 ohm a unit
+    # at 5 uA a unit the stacks drop 9.7 uV alike. the plate (topmetal1, 16 um wide) is fed at its right
     # end; with the five devices' 50 uA spread along it each pair of units sits at equal distances from
     # the centre, so its linear drop cancels and the rest is under 2 uV, 0.004% at gm/id 17.
     set stack_columns {}

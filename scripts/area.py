@@ -1,5 +1,4 @@
-"""Area of the drawn blocks from their sign-off reports, and of the blocks not yet drawn, estimated from
-their device areas on the density of the drawn bank."""
+"""Area of the drawn blocks from their sign-off reports, beside their device areas, and the cells' sum."""
 
 import argparse
 import json
@@ -13,10 +12,6 @@ MACRO = ROOT / "spice/wavmir.spice"
 BANK = "wavmir_nbank"
 DRAWN = (BANK, "wavmir_psrc", "wavmir_core")
 REPORTS = ROOT / "build/signoff"
-UNDRAWN = ()
-
-# a MIM capacitor takes its plate and a ring of about 1.5 um
-CAP_RING_UM = 1.5
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -90,15 +85,6 @@ def areas(cells, name, params=None):
     return device_area, plate_area
 
 
-def cap_footprint(cells, name, params=None):
-    """Capacitor area with its ring, from the plates of a square capacitor."""
-    _, plate = areas(cells, name, params)
-    if plate == 0:
-        return 0.0
-    side = plate ** 0.5
-    return (side + 2 * CAP_RING_UM * 1e-6) ** 2
-
-
 def filters(macro_text):
     """(instance, cell) of every filter in the macro."""
     found = []
@@ -120,21 +106,15 @@ def drawn_area(report, cell=BANK):
         raise AreaError(f"{report} gives no area of {cell} ({error}); make signoff writes it") from None
 
 
-def estimate(cells, macro_text, drawn):
-    """drawn maps each drawn cell to its area in m2."""
-    bank_device, _ = areas(cells, BANK)
-    bank_caps = cap_footprint(cells, BANK)
-    density = (drawn[BANK] - bank_caps) / bank_device
-    rows = [(name, areas(cells, name)[0], drawn[name], "drawn, measured by signoff") for name in DRAWN]
-    for name in UNDRAWN:
-        device, _ = areas(cells, name)
-        rows.append((name, device, device * density + cap_footprint(cells, name), "estimated"))
+def rows(cells, macro_text, drawn):
+    """(block, device area, drawn area, how) of every block, drawn maps each drawn cell to its area in m2."""
+    found = [(name, areas(cells, name)[0], drawn[name], "drawn, measured by signoff") for name in DRAWN]
     for instance, cell in filters(macro_text):
         device, _ = areas(cells, cell)
         if cell not in drawn:
             raise AreaError(f"no drawn area of {cell}")
-        rows.append((f"{cell} {instance}", device, drawn[cell], "drawn, measured by signoff"))
-    return density, rows
+        found.append((f"{cell} {instance}", device, drawn[cell], "drawn, measured by signoff"))
+    return found
 
 
 def main(argv=None):
@@ -142,14 +122,13 @@ def main(argv=None):
     parser.parse_args(argv)
     macro = MACRO.read_text()
     drawn_cells = [*DRAWN, *sorted({cell for _, cell in filters(macro)})]
-    text = "\n".join((NETLISTS / f"{name}.spice").read_text() for name in (*drawn_cells, *UNDRAWN))
+    text = "\n".join((NETLISTS / f"{name}.spice").read_text() for name in drawn_cells)
     drawn = {cell: drawn_area(REPORTS / cell / "report.json", cell) for cell in drawn_cells}
-    density, rows = estimate(subcircuits(text), macro, drawn)
-    print(f"density of the drawn bank: {density:.2f} um2 of layout per um2 of device, capacitors apart")
+    found = rows(subcircuits(text), macro, drawn)
     print(f"{'block':28} {'device um2':>11} {'area um2':>10}")
-    for name, device, area, how in rows:
+    for name, device, area, how in found:
         print(f"{name:28} {device * 1e12:11.0f} {area * 1e12:10.0f}  {how}")
-    print(f"{'total':28} {'':11} {sum(row[2] for row in rows) * 1e12:10.0f}")
+    print(f"{'sum of the cells':28} {'':11} {sum(row[2] for row in found) * 1e12:10.0f}")
     return 0
 
 

@@ -25,8 +25,8 @@ VDD = 1.2
 TEMPERATURES = (-40, 27, 85)
 REFERENCE_TEMPERATURE = 27
 RESISTORS = ("typ", "wcs", "bcs")
-CLIENTS = ("client1", "client2")
-FIGURES = ("core_ua", "client1_ua", "client2_ua", "client1_gm_us", "client2_gm_us", "client1_op_gm_us", "client2_op_gm_us")
+CLIENTS = ("client1", "client2", "client3")
+FIGURES = ("core_ua", *(f"{client}_{figure}" for figure in ("ua", "gm_us", "op_gm_us") for client in CLIENTS))
 
 # the ac gm and the model's operating-point gm of the same device must agree this closely, in %
 AGREEMENT_PCT = 0.5
@@ -132,11 +132,12 @@ def figure_rows(points):
     for item in points:
         cells = [item.corner.res, str(item.corner.temp)]
         if item.failure:
-            cells += ["failed"] * 5
+            cells += ["failed"] * (1 + 2 * len(CLIENTS))
         else:
             figures = item.figures
-            cells += [f"{figures['core_ua']:.3f}", f"{figures['client1_ua']:.3f}", f"{figures['client1_gm_us']:.1f}",
-                      f"{figures['client2_ua']:.3f}", f"{figures['client2_gm_us']:.1f}"]
+            cells.append(f"{figures['core_ua']:.3f}")
+            for client in CLIENTS:
+                cells += [f"{figures[client + '_ua']:.3f}", f"{figures[client + '_gm_us']:.1f}"]
         body.append(cells)
     return body
 
@@ -168,20 +169,21 @@ def page(points, found, facts):
         "==========================",
         "",
         "The core sets the gm of its 1x device (MN1) through one rppd resistor, and a client that copies MN1 "
-        "takes a gm that also depends on how the client is biased. This record gives the gm of two such clients "
+        "takes a gm that also depends on how the client is biased. This record gives the gm of three such clients "
         f"at {PROCESS} and {VDD:g} V, at {', '.join(map(str, TEMPERATURES[:-1]))} and {TEMPERATURES[-1]} C, at each resistor corner. Every client "
         "device is an sg13_lv_nmos of MN1's size (w 24 um, l 4 um, ng 2) with its source and bulk at vss.",
         "",
-        "- Client 1 has its gate on a copy of the core's ngate, made by an ideal voltage-controlled source so that "
-        f"the line is not loaded, and its drain held at {facts['drain']:g} V.",
-        "- Client 2 is two such devices, each diode-connected, in parallel on isrc0, so each carries half of a "
+        "- Client 1 has its gate and its drain on copies of the core's ngate, made by ideal voltage-controlled "
+        "sources so that the line is not loaded, so it is biased exactly as MN1, a diode, is.",
+        f"- Client 2 has its gate on the same copy of ngate and its drain held at {facts['drain']:g} V.",
+        "- Client 3 is two such devices, each diode-connected, in parallel on isrc0, so each carries half of a "
         "source's current. The other outputs sit on their next-stage loads.",
         "",
         "Each gm is the real part of the drain current for 1 V of ac on the gate at 1 Hz. A diode's gate cannot be "
-        "driven apart from its drain, so client 2's gm is read on a third device whose gate and drain are held at "
-        "client 2's voltage. In the same run each ac gm is compared with the PSP model's operating-point gm of the "
+        "driven apart from its drain, so client 3's gm is read on a further device whose gate and drain are held at "
+        "client 3's voltage. In the same run each ac gm is compared with the PSP model's operating-point gm of the "
         f"client's own devices, and a run where the two differ by more than {AGREEMENT_PCT:g}%, or where the core "
-        f"carries less than {post.ALIVE * 1e6:g} uA, is failed. Client 2's current is that of one of its devices.",
+        f"carries less than {post.ALIVE * 1e6:g} uA, is failed. Client 3's current is that of one of its devices.",
         "",
         f"The runs are ``signoff sim`` of {DECK} on a generated configuration that includes {CONFIG} and adds the "
         f"{len(points)} points as corners (cap and hbt follow the resistor corner), so the blocks are simulated as that "
@@ -193,12 +195,14 @@ def page(points, found, facts):
         "Figures",
         "-------",
         "",
-        table(["Resistor corner", "Temperature (C)", "Core current (uA)", "Client 1 current (uA)", "Client 1 gm (uS)",
-               "Client 2 current (uA)", "Client 2 gm (uS)"], figure_rows(points)),
+        table(["Resistor corner", "Temperature (C)", "Core current (uA)",
+               *(f"Client {index} {what}" for index in range(1, len(CLIENTS) + 1) for what in ("current (uA)", "gm (uS)"))],
+              figure_rows(points)),
         f"The spread of a client is its greatest gm less its least over {low} to {high} C, divided by its gm at "
         f"{REFERENCE_TEMPERATURE} C at the same resistor corner.",
         "",
-        table(["Resistor corner", "Client 1 spread (%)", "Client 2 spread (%)"], spread_rows(found)),
+        table(["Resistor corner", *(f"Client {index} spread (%)" for index in range(1, len(CLIENTS) + 1))],
+              spread_rows(found)),
         "Misses",
         "------",
         "",
@@ -252,8 +256,8 @@ def main(argv=None):
             print(f"{item.corner.name}: failed: {item.failure}")
         else:
             figures = item.figures
-            print(f"{item.corner.name}: core {figures['core_ua']:.4g} uA, client 1 {figures['client1_gm_us']:.4g} uS, "
-                  f"client 2 {figures['client2_gm_us']:.4g} uS")
+            gms = ", ".join(f"{client} {figures[client + '_gm_us']:.4g} uS" for client in CLIENTS)
+            print(f"{item.corner.name}: core {figures['core_ua']:.4g} uA, {gms}")
     for (res, client), value in found.items():
         print(f"{client} spread at {res}: {value if isinstance(value, str) else f'{value:.2f}%'}")
     print(f"wrote {args.output}")

@@ -30,12 +30,6 @@ def test_children_and_parameters_add_up():
     assert plate == pytest.approx(900e-12)
 
 
-def test_capacitor_takes_its_ring():
-    cells = area.subcircuits(CELLS)
-    assert area.cap_footprint(cells, "top") == pytest.approx((20e-6 + 3e-6) ** 2)
-    assert area.cap_footprint(cells, "unit") == 0
-
-
 def test_unknown_device_fails():
     cells = area.subcircuits(CELLS.replace("rppd", "nokit_res"))
     with pytest.raises(area.AreaError):

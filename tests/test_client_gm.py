@@ -67,39 +67,26 @@ def statements(text):
     return [line.lower().split() for line in lines]
 
 
-def macro_body():
-    body, inside = [], False
-    for words in statements((ROOT / "spice/wavmir.spice").read_text()):
-        if words[:2] == [".subckt", "wavmir"]:
-            inside = True
-        elif inside and words[0] == ".ends":
-            return sorted(tuple(words) for words in body)
-        elif inside:
-            body.append(words)
-    raise AssertionError("spice/wavmir.spice has no complete .subckt wavmir")
+def test_testbench_runs_the_probed_macro_on_its_loads():
+    words = statements((ROOT / client_gm.DECK).read_text())
+    assert [".include", "benches/wavmir_probed.spice"] in words
+    dut = [line for line in words if line[0] == "xdut"]
+    assert dut == [["xdut", "vdd", "0", "en", *(f"isnk{index}" for index in range(8)),
+                    *(f"isrc{index}" for index in range(4)), "wavmir_probed"]]
+    loaded = {line[1] for line in words if line[-1] in ("sink_load", "source_load")}
+    assert loaded == {f"isnk{index}" for index in range(8)} | {f"isrc{index}" for index in (1, 2, 3)}
 
 
-def deck_blocks(text):
-    """The deck's instances of the five leaf cells, with the ion_ref ammeter's nets joined and vss as 0."""
-    words = statements(text)
-    alias = {line[1]: line[2] for line in words if line[0] == "vion_ref"}
-    cells = {"wavmir_core", "wavmir_nbank", "wavmir_psrc", "wavmir_filter_n", "wavmir_filter_p"}
-    blocks = [line for line in words if line[0].startswith("x") and line[-1] in cells]
-    return sorted(tuple("vss" if word == "0" else alias.get(word, word) for word in line) for line in blocks)
-
-
-def test_testbench_wires_the_blocks_as_the_macro():
-    assert deck_blocks((ROOT / client_gm.DECK).read_text()) == macro_body()
-
-
-def test_a_changed_block_is_seen():
-    text = (ROOT / client_gm.DECK).read_text().replace("xfbn vbn_raw vbn 0 0 wavmir_filter_n", "xfbn vbn_raw vbn 0 0 wavmir_filter_p")
-    assert deck_blocks(text) != macro_body()
+def test_gate_line_clients_follow_ngate():
+    words = statements((ROOT / client_gm.DECK).read_text())
+    copies = {line[0]: line[1:] for line in words if line[0] in ("egate", "edrain1")}
+    assert copies["egate"] == ["bias", "0", "xdut.xcore.ngate", "0", "1"]
+    assert copies["edrain1"] == ["supply1", "0", "xdut.xcore.ngate", "0", "1"]
 
 
 def test_clients_are_copies_of_mn1():
     devices = [line for line in statements((ROOT / client_gm.DECK).read_text()) if line[0].startswith(("xclient", "xreplica"))]
-    assert [line[0] for line in devices] == ["xclient1", "xclient2a", "xclient2b", "xreplica2"]
+    assert [line[0] for line in devices] == ["xclient1", "xclient2", "xclient3a", "xclient3b", "xreplica3"]
     for line in devices:
         assert line[3:] == ["0", "0", "sg13_lv_nmos", "w=24u", "l=4u", "ng=2"]
     schematic = (ROOT / "xschem/wavmir_core.sch").read_text()
@@ -113,22 +100,25 @@ def test_captured_output_is_read():
     assert not any(item.failure for item in points.values())
     typical = points["tt_27_1v20_typ"].figures
     assert typical["core_ua"] == 10.011
-    assert typical["client1_gm_us"] == 171.54
-    assert typical["client2_gm_us"] == 157.72
-    assert points["tt_m40_1v20_wcs"].figures["client2_ua"] == 6.2869
+    assert typical["client1_gm_us"] == 157.41
+    assert typical["client1_ua"] == 9.9859
+    assert typical["client2_gm_us"] == 171.54
+    assert typical["client3_gm_us"] == 157.72
+    assert points["tt_m40_1v20_wcs"].figures["client3_ua"] == 6.2869
 
 
 def result(**changes):
-    figures = {"core_ua": "10.0", "client1_ua": "11.3", "client2_ua": "10.0", "client1_gm_us": "171.5",
-               "client2_gm_us": "157.7", "client1_op_gm_us": "171.5", "client2_op_gm_us": "157.7"} | changes
+    figures = {"core_ua": "10.0", "client1_ua": "10.0", "client2_ua": "11.3", "client3_ua": "10.0",
+               "client1_gm_us": "157.4", "client2_gm_us": "171.5", "client3_gm_us": "157.7",
+               "client1_op_gm_us": "157.4", "client2_op_gm_us": "171.5", "client3_op_gm_us": "157.7"} | changes
     return simrun.Result(figures={name: value for name, value in figures.items() if value is not None})
 
 
 def test_a_missing_or_unread_figure_fails_the_run():
     corner = client_gm.grid()[1]
     assert not client_gm.point(corner, result()).failure
-    assert "client2_gm_us" in client_gm.point(corner, result(client2_gm_us=None)).failure
-    assert "client1_gm_us" in client_gm.point(corner, result(client1_gm_us="nan")).failure
+    assert "client3_gm_us" in client_gm.point(corner, result(client3_gm_us=None)).failure
+    assert "client2_gm_us" in client_gm.point(corner, result(client2_gm_us="nan")).failure
 
 
 def test_a_dead_core_fails_the_run():
@@ -138,10 +128,10 @@ def test_a_dead_core_fails_the_run():
 
 def test_ac_and_operating_point_gm_must_agree():
     corner = client_gm.grid()[1]
-    assert not client_gm.point(corner, result(client1_op_gm_us="171.0")).failure
-    assert "+0.59%" in client_gm.point(corner, result(client1_op_gm_us="170.5")).failure
-    assert "-0.59%" in client_gm.point(corner, result(client2_gm_us="156.77")).failure
-    assert "client2" in client_gm.point(corner, result(client2_gm_us="-157.7", client2_op_gm_us="-157.7")).failure
+    assert not client_gm.point(corner, result(client2_op_gm_us="171.0")).failure
+    assert "+0.59%" in client_gm.point(corner, result(client2_op_gm_us="170.5")).failure
+    assert "-0.59%" in client_gm.point(corner, result(client3_gm_us="156.77")).failure
+    assert "client3" in client_gm.point(corner, result(client3_gm_us="-157.7", client3_op_gm_us="-157.7")).failure
 
 
 # spread over temperature
@@ -172,9 +162,10 @@ def test_spread_refuses_missing_or_bad_values():
 
 def test_spreads_of_the_captured_output():
     found = client_gm.spreads(points_of(sample("client_gm_sim_met.txt")))
-    assert found["typ", "client1"] == pytest.approx(100 * (174.64 - 167.98) / 171.54)
-    assert found["typ", "client2"] == pytest.approx(100 * (157.72 - 156.72) / 157.72)
-    assert found["bcs", "client2"] == pytest.approx(100 * (174.11 - 172.99) / 174.11)
+    assert found["typ", "client1"] == pytest.approx(100 * (157.41 - 156.47) / 157.41)
+    assert found["typ", "client2"] == pytest.approx(100 * (174.64 - 167.98) / 171.54)
+    assert found["typ", "client3"] == pytest.approx(100 * (157.72 - 156.72) / 157.72)
+    assert found["bcs", "client3"] == pytest.approx(100 * (174.11 - 172.99) / 174.11)
 
 
 def test_a_failed_run_leaves_its_resistor_corner_without_a_spread():
@@ -182,8 +173,8 @@ def test_a_failed_run_leaves_its_resistor_corner_without_a_spread():
     failed = by_name(points)["tt_85_1v20_wcs"]
     assert failed.failure.startswith("ngspice: Error") and failed.figures == {}
     found = client_gm.spreads(points)
-    assert isinstance(found["wcs", "client1"], str) and isinstance(found["wcs", "client2"], str)
-    assert isinstance(found["typ", "client1"], float) and isinstance(found["bcs", "client2"], float)
+    assert all(isinstance(found["wcs", client], str) for client in client_gm.CLIENTS)
+    assert isinstance(found["typ", "client1"], float) and isinstance(found["bcs", "client3"], float)
     assert client_gm.misses(points, found) == [("tt_85_1v20_wcs", failed.failure)]
 
 
@@ -223,10 +214,18 @@ def test_writer_passes_on_a_full_record(record):
     assert code == 0
     assert page.startswith(".. generated by scripts/client_gm.py")
     assert "at commit 0123abc" in page and "was clean" in page
-    assert "'Schematic of wavmir_core', which names the blocks" in page
-    assert "typ             27              10.011            11.281                171.5" in page
-    assert "typ             3.88                0.63" in page
+    assert "signoff described the netlists as 'Configured netlists'. This page" in page
+    assert "typ             27              10.011            9.986                 157.4            11.281" in page
+    assert "typ             0.60                3.88                0.63" in page
     assert "Every one of the 9 runs gave its figures." in page
+
+
+def test_page_says_which_blocks_ran_as_schematics():
+    points = points_of(sample("client_gm_sim_met.txt"))
+    facts = {"changes": [], "drain": 0.6, "netlists": "Schematic of wavmir_core", "command": "scripts/client_gm.py",
+             "signoff": "signoff 1.6c", "commit": "0123abc"}
+    page = client_gm.page(points, client_gm.spreads(points), facts)
+    assert "'Schematic of wavmir_core', which names the blocks that were simulated as schematics." in page
 
 
 def test_writer_lists_a_failed_run_and_exits_nonzero(record):
@@ -234,7 +233,7 @@ def test_writer_lists_a_failed_run_and_exits_nonzero(record):
     assert code == 1
     assert "wcs             85              failed            failed" in page
     assert "11.363" not in page
-    assert "wcs             not known           not known" in page
+    assert "wcs             not known           not known           not known" in page
     assert "1 of 9 runs failed or were not read" in page
     assert "tt_85_1v20_wcs ngspice: Error" in page
 

@@ -115,5 +115,5 @@ def test_macro_ripple_deck_runs_the_ripple_testbench():
 
 def test_a_changed_ripple_deck_is_seen(tmp_path):
     changed = tmp_path / "macro_ripple.sp"
-    changed.write_text((ROOT / "benches/macro_ripple.sp").read_text().replace("sin(0 0.05", "sin(0 0.04", 1))
+    changed.write_text((ROOT / "benches/macro_ripple.sp").read_text().replace("tran 1n 40u 0 2.5n", "tran 1n 40u 0 5n", 1))
     assert deck_lines(changed) != macro_form(deck_lines(ROOT / "benches/ripple.sp"))
