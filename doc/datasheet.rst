@@ -401,32 +401,42 @@ The core follows the constant-gm law, so its current varies as one over the rppd
 
 Over mismatch, 200 fixed samples of the core alone on its schematic at tt (``make core-spread`` at commit 92d0950) give a mean of 10.004 uA with a sigma of 0.119 uA (1.19%), and mean plus and minus three sigma spans 9.647 to 10.362 uA. The least sample was 9.648 uA and the greatest 10.344 uA. Mismatch at the other corners was not run for the core current. The coefficients in the table come from the model testbench's fit at each corner (the core alone from -40 to 85 C in 25 C steps, and over VDD plus and minus 60 mV).
 
-A client of the core, a device of MN1's size at MN1's current density, takes a transconductance that depends on how it is biased. The client gm record (``make client-gm`` at commit c91e872, tt and 1.2 V, every block extracted) holds two clients at -40, 27 and 85 C for each resistor corner: one NMOS whose gate shares the core's ngate with its drain at 0.6 V, and two diode-connected NMOS in parallel on a 20 uA source output. The spread is the greatest gm less the least over the three temperatures, divided by the gm at 27 C.
+A client of the core, a device of MN1's size, takes a transconductance that depends on how it is biased. The client gm record (``make client-gm`` at commit 4f51131, tt and 1.2 V, every block extracted) holds three clients at -40, 27 and 85 C for each resistor corner. Client 1 has its gate and its drain on copies of the core's ngate, so it is biased exactly as MN1 is and carries MN1's current. Client 2 shares the same gate voltage with its drain held at 0.6 V, where it carries about 13% more. Client 3 is two diode-connected devices in parallel on a 20 uA source output, each at MN1's current density. The spread is the greatest gm less the least over the three temperatures, divided by the gm at 27 C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 14 14 14 14 14 14
 
    * - Resistor corner
-     - Gate-line client at 27 C (uS)
+     - Client 1 at 27 C (uS)
      - Its spread (%)
-     - Diode client at 27 C (uS)
+     - Client 2 at 27 C (uS)
+     - Its spread (%)
+     - Client 3 at 27 C (uS)
      - Its spread (%)
    * - typ
+     - 157.4
+     - 0.60
      - 171.5
      - 3.88
      - 157.7
      - 0.63
    * - wcs
+     - 143.9
+     - 0.59
      - 157.9
      - 3.95
      - 144.3
      - 0.62
    * - bcs
+     - 173.9
+     - 0.61
      - 188.0
      - 3.78
      - 174.1
      - 0.64
+
+A client matched to MN1 in current density, whether it shares the gate line at MN1's drain voltage or is a diode fed by an output, holds its gm within about 0.6% over temperature. On the gate line at a drain voltage other than MN1's it carries a different current, and at 0.6 V its spread grows to about 4%.
 
 Bias of the cascodes
 --------------------

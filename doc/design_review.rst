@@ -357,7 +357,7 @@ The plan's sections for the core, the absence of trim and the whole macro's asse
      - minor
      - A matched client on the core's gate line gives 174.6, 171.5 and 168.0 uS at -40, 27 and 85 C at tt, a span of 3.9%, where the plan said about 1%. A diode client fed by a source output moves by under 1%, so the spread depends on how the client is biased.
      - The plan states 1 to 4% over temperature at one resistor corner, by the client's bias, and a record gives both clients' gm at three temperatures for each resistor corner (``make client-gm``).
-     - ``make client-gm`` at commit c91e872, all five blocks extracted: the client on the gate line with its drain at 0.6 V gives 174.6, 171.5 and 168.0 uS at typ and spreads 3.78 to 3.95% per resistor corner, and the diode client on isrc0 spreads 0.62 to 0.64%. The datasheet states both.
+     - ``make client-gm`` at commit 4f51131, all five blocks extracted: the client on the gate line with its drain at 0.6 V gives 174.6, 171.5 and 168.0 uS at typ, as the review found, and spreads 3.78 to 3.95% per resistor corner, and the diode client on isrc0 spreads 0.62 to 0.64%. A third client on the gate line at MN1's own drain voltage spreads 0.59 to 0.61%, so the 0.6 V client's spread comes from its drain voltage. The datasheet states all three.
    * - R5
      - minor
      - A source offset on the 1x device moves the core current 2.29% per mV at tt and 3.32% at slow_cold, so the 0.05 mV sense budget is 0.17% there, and no run checked it.

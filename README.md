@@ -89,7 +89,7 @@ One resistance extraction of each of the bank, the source mirror and the core ou
 
 On transistors with the bank, the source mirror and the filters extracted and the core as its schematic, `make psrr` at commit f7deafe records the response of the sources and the sinks to VDD from 1 kHz to 1 GHz (doc/psrr.rst). 50 mV of ripple leaves 1% on a source from 100 MHz (slow_cold) to 260 MHz (fast_hot) upwards, and on a sink, whose pin follows its load's supply, from 7.2 MHz (slow_cold) to 17.7 MHz (fast_hot). The sources' coupling above 10 MHz is each output's capacitance to nets that follow VDD inside the source mirror, mostly the cascodes' gate-drain overlap to vbp and the rest their drain junction in the n-well. The sink error budget (doc/sink_budget.rst) splits the sink row into output-conductance span, knee and reference offset (`make sink-split`), and doc/source_budget.rst gives the source row's budget.
 
-The Verilog-A model (model/wavmir.va) is fitted at each corner by the model testbench from runs of the blocks alone and held to the whole macro on transistors. Through the model, `make model-record` sweeps every output over the supply and temperature ranges at each corner, with transistor checks at three points of each, run with the bank extracted and the other blocks as schematics (worst 0.48%, doc/model_record.rst, at commit 1c56d5a). `make core-spread` records the core current over 200 mismatch samples of the core's schematic at tt, 1.19% sigma (doc/core_spread.rst, at commit 92d0950). `make client-gm` records the gm of a client that shares the core's gate line and of a diode client fed by a source output over -40 to 85 C at each resistor corner, which spread 3.8 to 4.0% and 0.6% (doc/client_gm.rst, at commit c91e872).
+The Verilog-A model (model/wavmir.va) is fitted at each corner by the model testbench from runs of the blocks alone and held to the whole macro on transistors. Through the model, `make model-record` sweeps every output over the supply and temperature ranges at each corner, with transistor checks at three points of each, run with the bank extracted and the other blocks as schematics (worst 0.48%, doc/model_record.rst, at commit 1c56d5a). `make core-spread` records the core current over 200 mismatch samples of the core's schematic at tt, 1.19% sigma (doc/core_spread.rst, at commit 92d0950). `make client-gm` records the gm of clients of the core's 1x device over -40 to 85 C at each resistor corner: one on the core's gate line at the 1x device's own drain voltage and a diode fed by a source output each spread about 0.6%, and one on the gate line with its drain at 0.6 V spreads 3.8 to 4.0% (doc/client_gm.rst, at commit 4f51131).
 
 The datasheet, doc/datasheet.rst, gives the electrical characteristics with minimum, typical and maximum over the corners, the absolute core current spread, the bias of the cascodes, area, timing, integration notes and what is not covered. Its plots (doc/sink_iv.png, doc/source_ripple.png, doc/startup_enable.png) are drawn by `make plots` from the raw files of a signoff run, and doc/psrr.png by `make psrr`.
 
