@@ -9,6 +9,27 @@ proc strip_pads {x y} {
     }
 }
 
+# metal5 from x1 to x2 at y, dropped to metal4 at both ends
+proc lane {x1 x2 y} {
+    foreach x [list $x1 $x2] {
+        vias [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] 4 5
+    }
+    rect m5 [expr {$x1 - 0.3}] [expr {$y - 0.3}] [expr {$x2 + 0.3}] [expr {$y + 0.3}]
+}
+
+# a lane from x to a metal4 pin on the east edge
+proc east_pin {net x y edge} {
+    lane $x [expr {$edge - 0.75}] $y
+    pin $net m4 [expr {$edge - 1.0}] [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
+}
+
+# metal4 from a lane's end at x y down through the bottom row and along the south edge to a pin at pin_x
+proc south_pin {net x y pin_x bottom} {
+    rect m4 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect m4 $pin_x $bottom [expr {$x + 0.3}] [expr {$bottom + 0.6}]
+    pin $net m4 [expr {$pin_x - 0.3}] $bottom [expr {$pin_x + 0.3}] [expr {$bottom + 1.0}]
+}
+
 proc build {} {
     drc off
     load wavmir_nbank
@@ -26,6 +47,19 @@ proc build {} {
     set cascode_y 43.65
     set band_top [expr {$cascode_y + 11.1}]
     set strip_end 85.0
+    set rlink_y 59.5
+    set pull_y 64.0
+    set pd_y 66.5
+
+    # inner pins end on the outline, which the ring's pSD sets 0.03 um beyond the ring
+    set edge [expr {$right + 0.03}]
+
+    # y of each net's lane. at the east edge the gate lines, the current lines and vdd with pd keep 2 um
+    # apart, and a current line keeps 2 um from any other lane that it runs along.
+    set lane_y {vbn -7.3 vbn_raw 6.65 vgn_raw 7.75 ion_vb 14.5 iop_ref 15.75 vdd 18.5 pd 19.7 ion_ref 19.35}
+
+    # x of the core's pins under the bank's south edge
+    set core_pin {ion_vb -69.4 ion_ref -45.4}
 
     # bottom row
     # one row of 21 cells, so its two ends are its only edges across the fingers. above and below,
@@ -121,15 +155,16 @@ proc build {} {
     foreach {first last} {7a 0a 0b 7b shift vbfeed spare spare} {
         rect m1 [expr {[dict get $bottom_x $first] - 5.38}] -7.15 [expr {[dict get $bottom_x $last] + 5.38}] -6.39
     }
-    rect m2 -124.6 -8.85 122.6 -8.25
+    rect m2 -118.4 -8.85 122.6 -8.25
     foreach role $row {
         if {![string is digit [string index $role 0]]} continue
         set x [dict get $bottom_x $role]
         rect m1 [expr {$x + 1.75}] -8.76 [expr {$x + 2.25}] -7.05
         vias [expr {$x + 1.85}] -8.70 [expr {$x + 2.15}] -8.40 1 2
     }
-    rect m2 -124.6 $bottom -124.0 -8.25
-    pin vgn m2 -124.6 $bottom -124.0 -10.25
+    vias 122.15 -8.7 122.45 -8.4 2 3
+    rect m3 122.09 -8.85 $edge -8.25
+    pin vgn m3 [expr {$edge - 1.0}] -8.85 $edge -8.25
 
     # dummies tied to the strip below
     set x [dict get $bottom_x spare]
@@ -236,19 +271,21 @@ proc build {} {
     set diode_rows [contacts $diode_l $diode_nf]
     set diode_y [expr {$vbn_feed_y + [lindex $diode_rows 0]}]
 
-    # gate lines above the row
+    # gate lines above the row. vbn drops in the gap between bottoms 4a and 3a, well clear of isnk0.
+    set vbn_x [expr {([dict get $bottom_x 4a] + [dict get $bottom_x 3a]) / 2.0}]
     foreach gate [dict keys $gate_x] {
         set xs [dict get $gate_x $gate]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 2.30}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 2.30}]
-        if {$gate eq "vbn"} {set x1 [expr {$first_slot - 4.0}]}
+        if {$gate eq "vbn"} {set x1 [expr {$vbn_x - 0.3}]}
         if {$gate eq "vbn_feed"} {set x1 [expr {$rfeed_x - 0.3}]}
         rect m1 $x1 [expr {$band_top + 0.3}] $x2 [expr {$band_top + 0.7}]
     }
-    set x [expr {$first_slot - 4.0}]
-    vias [expr {$x + 0.15}] [expr {$band_top + 0.35}] [expr {$x + 0.45}] [expr {$band_top + 0.65}] 1 2
-    rect m2 [expr {$x + 0.1}] [expr {$band_top + 0.3}] [expr {$x + 0.5}] $top
-    pin vbn m2 [expr {$x}] [expr {$top - 1.0}] [expr {$x + 0.6}] $top
+    set x $vbn_x
+    set y [dict get $lane_y vbn]
+    vias [expr {$x - 0.15}] [expr {$band_top + 0.35}] [expr {$x + 0.15}] [expr {$band_top + 0.65}] 1 4
+    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$band_top + 0.71}]
+    east_pin vbn $x $y $edge
     set x [dict get $gate_x vbn_feed]
     name_net vbn_feed m1 [expr {[lindex $x 0] + 2.5}] [expr {$band_top + 0.3}] [expr {[lindex $x 0] + 3.0}] [expr {$band_top + 0.7}]
 
@@ -288,8 +325,14 @@ proc build {} {
     rect m2 [expr {$diode_gate_x - 0.06}] [expr {$ivb_y - 0.15}] [expr {$rfeed_x + 1.56}] [expr {$ivb_y + 0.15}]
     set ivb_x [expr {$rfeed_x + 1.3}]
     vias [expr {$ivb_x - 0.2}] [expr {$ivb_y - 0.15}] [expr {$ivb_x + 0.2}] [expr {$ivb_y + 0.15}] 2 4
-    rect m4 [expr {$ivb_x - 0.3}] [expr {$ivb_y - 0.21}] [expr {$ivb_x + 0.3}] $top
-    pin ion_vb m4 [expr {$ivb_x - 0.3}] [expr {$top - 1.0}] [expr {$ivb_x + 0.3}] $top
+
+    # ion_vb down to its lane, west to the gap between bottoms 3a and 2a and down to the core's pin.
+    # the core's x would put the wire over a gate of 3a alone.
+    set y [dict get $lane_y ion_vb]
+    rect m4 [expr {$ivb_x - 0.3}] [expr {$y - 0.3}] [expr {$ivb_x + 0.3}] [expr {$rlink_y - 0.32}]
+    set x [expr {([dict get $bottom_x 3a] + [dict get $bottom_x 2a]) / 2.0}]
+    lane $x $ivb_x $y
+    south_pin ion_vb $x $y [dict get $core_pin ion_vb] $bottom
 
     # rfeed guard ring down to the mid strip
     rect m1 [expr {$rfeed_x - 0.2}] 31.0 [expr {$rfeed_x + 0.2}] [expr {$rfeed_y - 8.41}]
@@ -307,9 +350,18 @@ proc build {} {
             rect via2 [expr {$follower_x + 0.5}] [expr {$y - 0.1}] [expr {$follower_x + 4.5}] [expr {$y + 0.1}]
         }
     }
-    rect m3 [expr {$follower_x - 4.7}] [expr {$follower_y - 2.89}] [expr {$follower_x - 0.3}] $top
-    pin vdd m3 [expr {$follower_x - 4.7}] [expr {$top - 1.0}] [expr {$follower_x - 0.3}] $top
+    set vdd_y [expr {$pull_y + 1.2}]
+    rect m3 [expr {$follower_x - 4.7}] [expr {$follower_y - 2.89}] [expr {$follower_x - 0.3}] [expr {$vdd_y + 0.3}]
     rect m3 [expr {$follower_x + 0.3}] [expr {$follower_y - 9.9}] [expr {$follower_x + 4.7}] [expr {$follower_y + 2.89}]
+
+    # vdd over the pull switch and down between the follower and ccomp
+    set x [expr {$follower_x - 2.5}]
+    vias [expr {$x - 0.15}] [expr {$vdd_y - 0.15}] [expr {$x + 0.15}] [expr {$vdd_y + 0.15}] 3 4
+    set vdd_x [expr {$follower_x + 5.56}]
+    set y [dict get $lane_y vdd]
+    rect m4 [expr {$x - 0.3}] [expr {$vdd_y - 0.3}] [expr {$vdd_x + 0.3}] [expr {$vdd_y + 0.3}]
+    rect m4 [expr {$vdd_x - 0.3}] [expr {$y - 0.3}] [expr {$vdd_x + 0.3}] [expr {$vdd_y + 0.3}]
+    east_pin vdd $vdd_x $y $edge
 
     # iref to the follower gate and to the ccomp top plate
     lassign [dict get $drain_line cascode_ref3] - x
@@ -326,7 +378,7 @@ proc build {} {
     # leaves one stub off p, so those branches carry leakage only. the centre gates' 4 * 150 pA
     # (86 pA per 72 um2 at fast_hot, 125 um2 each) through 5 cuts and 260 squares of metal3 and
     # metal4, about 130 ohm, is 80 nV, and the sixteen sink gates' 2.4 nA reach the port through
-    # about 6 ohm, so the reference gate and the filter input differ by under 0.1 uV.
+    # about 14 ohm, so the reference gate and the filter input differ by under 0.1 uV.
     set p_x [expr {$follower_x + 1.1}]
     set p_y [expr {$follower_y - 9.4}]
     vias [expr {$p_x - 0.6}] [expr {$p_y - 0.4}] [expr {$p_x + 0.6}] [expr {$p_y + 0.4}] 3 4
@@ -337,10 +389,12 @@ proc build {} {
     set riser_x [expr {$follower_x + 2.9}]
     rect m4 [expr {$p_x + 0.66}] [expr {$p_y - 0.46}] [expr {$riser_x + 0.3}] [expr {$p_y + 0.14}]
     set track [dict get $track_y vgn_raw]
-    rect m4 [expr {$riser_x - 0.3}] [expr {$track - 0.2}] [expr {$riser_x + 0.3}] $top
+    set y [dict get $lane_y vgn_raw]
+    rect m4 [expr {$riser_x - 0.3}] [expr {$y - 0.3}] [expr {$riser_x + 0.3}] [expr {$pull_y + 0.21}]
     vias [expr {$riser_x - 0.15}] [expr {$track - 0.15}] [expr {$riser_x + 0.15}] [expr {$track + 0.15}] 3 4
     dict lappend track_ends vgn_raw $riser_x
-    pin vgn_raw m4 [expr {$riser_x - 0.3}] [expr {$top - 1.0}] [expr {$riser_x + 0.3}] $top
+    rect m4 [expr {$riser_x - 0.3}] [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
+    pin vgn_raw m4 [expr {$edge - 1.0}] [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
     vias [expr {$riser_x - 0.15}] [expr {$p_y - 0.31}] [expr {$riser_x + 0.15}] [expr {$p_y - 0.01}] 4 5
     rect m5 [expr {$riser_x - 0.21}] [expr {$p_y - 0.4}] [expr {$ccomp_x - 17.6}] [expr {$p_y + 0.1}]
 
@@ -356,25 +410,30 @@ proc build {} {
         pin isnk$sink m3 $x1 [expr {$top - 1.0}] $x2 $top
     }
 
-    # feed and reference drains to their pins
-    foreach {name port} {cascode_feed0 iop_ref cascode_ref0 ion_ref} {
-        lassign [dict get $drain_line $name] x1 x2
-        rect m3 $x1 [expr {$cascode_y + 11.0}] $x2 $top
-        pin $port m3 $x1 [expr {$top - 1.0}] $x2 $top
+    # iop_ref from the last feed drain out to the east edge. ion_ref from the first reference drain west
+    # to the gap between bottoms 1a and 0a and down to the core's pin. the drops miss the source risers.
+    set y [expr {$cascode_y - 6.57}]
+    foreach {name port} {cascode_feed3 iop_ref cascode_ref0 ion_ref} {
+        set x [expr {[lindex [dict get $drain_line $name] 0] + 0.7}]
+        vias [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] 3 4
+        rect m4 [expr {$x - 0.3}] [expr {[dict get $lane_y $port] - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.21}]
+        dict set drop_x $port $x
     }
-    set iref_x [expr {[lindex [dict get $drain_line cascode_ref0] 0] + 0.7}]
+    east_pin iop_ref [dict get $drop_x iop_ref] [dict get $lane_y iop_ref] $edge
+    set iref_x [dict get $drop_x ion_ref]
+    set x [expr {([dict get $bottom_x 1a] + [dict get $bottom_x 0a]) / 2.0}]
+    set y [dict get $lane_y ion_ref]
+    lane $x $iref_x $y
+    south_pin ion_ref $x $y [dict get $core_pin ion_ref] $bottom
 
     # link resistor, its guard ring to the strip below
     set rlink_x [expr {$ivb_x - 4.3}]
-    set rlink_y 59.5
     device rlink $rlink_x $rlink_y 0 rppd w 0.5 l 0.5 bar 0
     rect m1 [expr {$rlink_x - 0.2}] [expr {$band_top + 1.8}] [expr {$rlink_x + 0.2}] [expr {$rlink_y - 1.2}]
     rect m2 [expr {$rlink_x - 0.18}] [expr {$rlink_y - 0.68}] [expr {$ivb_x + 0.26}] [expr {$rlink_y - 0.38}]
     vias [expr {$ivb_x - 0.2}] [expr {$rlink_y - 0.68}] [expr {$ivb_x + 0.2}] [expr {$rlink_y - 0.38}] 2 4
 
     # pull switches on vbn_raw, iref and vgn_raw, sources up to the ring, gates on the pd line
-    set pull_y 64.0
-    set pd_y 66.5
     set pulls [list pull_vb [expr {$rlink_x - 4.0}] pull_ref [expr {$iref_x + 3.3}] pull_gate [expr {$riser_x + 2.1}]]
     foreach {name x} $pulls {
         nmos $name $x $pull_y 0 0.5 2 1
@@ -384,19 +443,26 @@ proc build {} {
         vias [expr {$x - 0.15}] [expr {$pd_y - 0.15}] [expr {$x + 0.15}] [expr {$pd_y + 0.15}] 1 2
         dict set pull_x $name $x
     }
-    rect m2 [expr {[dict get $pull_x pull_vb] - 0.21}] [expr {$pd_y - 0.2}] [expr {[dict get $pull_x pull_gate] + 0.21}] [expr {$pd_y + 0.2}]
-    set x [expr {([dict get $pull_x pull_ref] + [dict get $pull_x pull_gate]) / 2.0}]
-    rect m2 [expr {$x - 0.2}] [expr {$pd_y - 0.2}] [expr {$x + 0.2}] $top
-    pin pd m2 [expr {$x - 0.3}] [expr {$top - 1.0}] [expr {$x + 0.3}] $top
+
+    # pd on past the pull switches and down beside vdd
+    set pd_x [expr {$follower_x + 7.06}]
+    set y [dict get $lane_y pd]
+    rect m2 [expr {[dict get $pull_x pull_vb] - 0.21}] [expr {$pd_y - 0.2}] [expr {$pd_x + 0.21}] [expr {$pd_y + 0.2}]
+    vias [expr {$pd_x - 0.15}] [expr {$pd_y - 0.15}] [expr {$pd_x + 0.15}] [expr {$pd_y + 0.15}] 2 4
+    rect m4 [expr {$pd_x - 0.3}] [expr {$y - 0.3}] [expr {$pd_x + 0.3}] [expr {$pd_y + 0.21}]
+    east_pin pd $pd_x $y $edge
 
     # pull drains: vbn_raw from the link resistor's upper head, iref and vgn_raw from their risers
     set x [expr {[dict get $pull_x pull_vb] - 1.19}]
     rect m2 [expr {$x - 0.2}] 61.5 [expr {$x + 0.2}] $pull_y
     rect m2 [expr {$x - 0.2}] 61.5 [expr {$rlink_x + 0.2}] 61.9
     rect m2 [expr {$rlink_x - 0.2}] [expr {$rlink_y + 0.3}] [expr {$rlink_x + 0.2}] 61.9
-    vias [expr {$rlink_x - 0.15}] 61.55 [expr {$rlink_x + 0.15}] 61.85 2 3
-    rect m3 [expr {$rlink_x - 0.21}] 61.49 [expr {$rlink_x + 0.21}] $top
-    pin vbn_raw m3 [expr {$rlink_x - 0.3}] [expr {$top - 1.0}] [expr {$rlink_x + 0.3}] $top
+    vias [expr {$rlink_x - 0.15}] 61.55 [expr {$rlink_x + 0.15}] 61.85 2 4
+    set y [dict get $lane_y vbn_raw]
+    rect m4 [expr {$rlink_x - 0.3}] [expr {$y - 0.3}] [expr {$rlink_x + 0.3}] 61.91
+    east_pin vbn_raw $rlink_x $y $edge
+    lassign [dict get $drain_line cascode_ref0] x1 x2
+    rect m3 $x1 [expr {$cascode_y + 11.0}] $x2 [expr {$pull_y + 0.21}]
     set x [expr {[dict get $pull_x pull_ref] - 1.19}]
     rect m2 $iref_x [expr {$pull_y - 0.24}] [expr {$x + 0.2}] [expr {$pull_y + 0.24}]
     vias [expr {$iref_x - 0.15}] [expr {$pull_y - 0.15}] [expr {$iref_x + 0.15}] [expr {$pull_y + 0.15}] 2 3
@@ -414,7 +480,7 @@ proc build {} {
         rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
     }
     set y [dict get $track_y iop_vb]
-    pin iop_vb m3 [expr {$right - 1.0}] [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+    pin iop_vb m3 [expr {$edge - 1.0}] [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
     foreach net {mid_ref mid_feed} {
         set x [lindex [dict get $track_ends $net] 0]
         set y [dict get $track_y $net]
