@@ -16,6 +16,10 @@ proc build {} {
     set top 31.6
     set well_left -59.0
     set well_right 59.0
+    set south_y -11.0
+
+    # south pins, each pair over the a and b pins of one pmos filter below the cell
+    set filter_pins {vgp_raw 16.87 vgp 21.73 vbp_raw 100.67 vbp 105.53}
 
     # bottom row
     # one row of 11 cells in one well. each edge dummy stands where a further cell's last finger
@@ -43,10 +47,10 @@ proc build {} {
     # so only what a unit current differs from the reference's (1% at most) shows, 0.015 ohm times
     # the unit current.
     # the plate (topmetal1, 0.021 ohm/sq, 17.7 um wide) has 11.9 mohm a 10 um pitch. it is fed at its
-    # right end, where the vdd pin is, and the nmos strip, the pull-ups, the cascode band and ccomp
-    # take their vdd beyond the pin, so each pitch carries the units to its left and no other
-    # current. the spare cell carries nothing and the shift diode 1.03 to 1.05 units. unit 3b, next
-    # to the pin, sees less drop than the reference by
+    # right end, where the vdd pin leaves the south edge, and the nmos strip, the pull-ups, the
+    # cascode band and ccomp take their vdd beyond the pin, so each pitch carries the units to its
+    # left and no other current. the spare cell carries nothing and the shift diode 1.03 to 1.05
+    # units. unit 3b, next to the pin, sees less drop than the reference by
     #   5 + 6.05 + 7.05 + 8.05 + 9.05 = 35.2 unit-pitches, 35.2 * 11.9 mohm = 0.42 ohm
     # times the unit current, and unit 3a more by 15 unit-pitches.
     # worst source unit against the reference, with the unit current of the ripple testbench:
@@ -70,7 +74,7 @@ proc build {} {
         vias [expr {$x - 0.31}] -4.9 [expr {$x + 0.31}] 4.9 5 6
     }
     rect m6 $well_left -9.5 [expr {$well_right + 2.4}] 8.2
-    pin vdd m6 $well_right -9.5 [expr {$well_right + 2.4}] 8.2
+    pin vdd m6 $well_right $bottom [expr {$well_right + 4.0}] -9.5
 
     # dummies shorted to vdd at their lower gate contact
     foreach x [list -$dummy_x $dummy_x] {
@@ -88,16 +92,17 @@ proc build {} {
     foreach {first last} {3a 0a 0b 3b} {
         rect m1 [expr {[dict get $bottom_x $first] - 4.26}] -5.9 [expr {[dict get $bottom_x $last] + 4.26}] -5.14
     }
-    set bus_left [expr {[dict get $bottom_x 3a] - 4.0}]
-    rect m2 $bus_left -7.3 [expr {[dict get $bottom_x 3b] + 1.6}] -6.7
+    rect m2 [expr {[dict get $bottom_x 3a] + 0.9}] -7.3 [expr {[dict get $bottom_x 3b] + 1.6}] -6.7
     foreach role $row {
         if {![string is digit [string index $role 0]]} continue
         set x [dict get $bottom_x $role]
         rect m1 [expr {$x + 1.0}] -7.36 [expr {$x + 1.5}] -5.5
         vias [expr {$x + 1.1}] -7.15 [expr {$x + 1.4}] -6.85 1 2
     }
-    rect m2 $bus_left $bottom [expr {$bus_left + 0.6}] -6.7
-    pin vgp m2 $bus_left $bottom [expr {$bus_left + 0.6}] [expr {$bottom + 1.0}]
+    set x [dict get $filter_pins vgp]
+    vias [expr {$x - 0.15}] -7.15 [expr {$x + 0.15}] -6.85 2 3
+    rect m3 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] -6.79
+    pin vgp m3 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$bottom + 1.0}]
 
     # n-well of the row, ties above and below every finger
     rect nwell $well_left -9.6 $well_right 8.4
@@ -125,6 +130,7 @@ proc build {} {
     foreach source {0 1 2 3} {
         lappend tracks mid${source}a 0.4 mid${source}b 0.4
     }
+    lappend tracks vbp 0.6
     set channel [channel $tracks 9.0]
     dict for {net track} $channel {
         dict set track_y $net [lindex $track 0]
@@ -187,15 +193,23 @@ proc build {} {
     }
 
     # gate lines below the cascodes
-    set vbp_x [expr {[tcl::mathfunc::min {*}[dict get $gate_x vbp]] - 2.0}]
+    set vbp_x -10.5
     foreach gate {vbp vbp_ref} {
         set xs [dict get $gate_x $gate]
-        set x1 [expr {$gate eq "vbp" ? $vbp_x - 0.3 : [tcl::mathfunc::min {*}$xs] - 0.8}]
-        rect m1 $x1 [expr {$gate_y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$gate_y + 0.2}]
+        set x2 [expr {$gate eq "vbp" ? $vbp_x + 0.3 : [tcl::mathfunc::max {*}$xs] + 0.8}]
+        rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$gate_y - 0.2}] $x2 [expr {$gate_y + 0.2}]
     }
-    vias [expr {$vbp_x - 0.25}] [expr {$gate_y - 0.15}] [expr {$vbp_x + 0.05}] [expr {$gate_y + 0.15}] 1 2
-    rect m2 [expr {$vbp_x - 0.3}] [expr {$gate_y - 0.2}] [expr {$vbp_x + 0.1}] $top
-    pin vbp m2 [expr {$vbp_x - 0.3}] [expr {$top - 1.0}] [expr {$vbp_x + 0.1}] $top
+
+    # vbp leaves east of the band on the top channel track, which passes north of every pd_b wire
+    # and clear of the outputs, and comes down to the south edge under ccomp
+    set track [dict get $track_y vbp]
+    vias [expr {$vbp_x - 0.15}] [expr {$gate_y - 0.15}] [expr {$vbp_x + 0.15}] [expr {$gate_y + 0.15}] 1 3
+    rect m3 [expr {$vbp_x - 0.21}] $track [expr {$vbp_x + 0.21}] [expr {$gate_y + 0.21}]
+    set x [dict get $filter_pins vbp]
+    vias [expr {$x - 0.15}] [expr {$track - 0.15}] [expr {$x + 0.15}] [expr {$track + 0.15}] 3 4
+    rect m4 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$track + 0.21}]
+    dict set track_ends vbp [list $vbp_x $x]
+    pin vbp m4 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$bottom + 1.0}]
 
     # each source's two drains joined at its pin
     foreach source {0 1 2 3} {
@@ -207,7 +221,7 @@ proc build {} {
     }
 
     # band well and its tie
-    set band_left [expr {$vbp_x - 2.0}]
+    set band_left [expr {[tcl::mathfunc::min {*}[dict get $gate_x vbp]] - 4.0}]
     set band_right 9.5
     rect nwell $band_left 20.1 $band_right [expr {$cascode_y + 1.905}]
     ntie [expr {$band_left + 0.5}] 20.6 [expr {$band_right - 0.5}] 21.4
@@ -249,18 +263,30 @@ proc build {} {
     # iop_vb
     set y [expr {$cascode_y + 1.0}]
     rect m1 [expr {$vb_x - 0.16}] [expr {$cascode_y + 0.45}] [expr {$vb_x + 0.16}] [expr {$y + 0.21}]
-    vias [expr {$vb_x - 0.15}] [expr {$y - 0.15}] [expr {$vb_x + 0.15}] [expr {$y + 0.15}] 1 2
+    vias [expr {$vb_x - 0.15}] [expr {$y - 0.15}] [expr {$vb_x + 0.15}] [expr {$y + 0.15}] 1 4
     rect m2 [expr {$vb_x - 0.21}] [expr {$y - 0.2}] [expr {$rref_high + 0.2}] [expr {$y + 0.2}]
     rect m2 [expr {$rref_high - 0.2}] [expr {$resistor_y - 0.18}] [expr {$rref_high + 0.2}] [expr {$y + 0.2}]
     rect m2 [expr {$rref_high - 0.2}] [expr {$resistor_y - 0.18}] [expr {$rlink_low + 0.18}] [expr {$resistor_y + 0.18}]
-    rect m2 19.8 $y 20.2 $top
-    pin iop_vb m2 19.8 [expr {$top - 1.0}] 20.2 $top
 
-    # vbp_raw
+    # iop_vb west over the reference cascodes, across the vbp gate line and level with the vbp track
+    # to the west edge
+    set x [expr {$vbp_x - 2.0}]
+    set track [dict get $track_y vbp]
+    rect m4 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$vb_x + 0.21}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.3}] [expr {$track - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+    vias [expr {$x - 0.15}] [expr {$track - 0.15}] [expr {$x + 0.15}] [expr {$track + 0.15}] 3 4
+    rect m3 $left [expr {$track - 0.3}] [expr {$x + 0.21}] [expr {$track + 0.3}]
+    pin iop_vb m3 $left [expr {$track - 0.3}] [expr {$left + 1.0}] [expr {$track + 0.3}]
+
+    # vbp_raw along the resistors' row and down to the south edge beside ccomp
     set vbp_raw_y 23.5
-    rect m2 [expr {$rlink_high - 0.2}] [expr {$resistor_y - 0.18}] [expr {$rlink_high + 0.2}] $top
-    pin vbp_raw m2 [expr {$rlink_high - 0.2}] [expr {$top - 1.0}] [expr {$rlink_high + 0.2}] $top
+    set x [dict get $filter_pins vbp_raw]
+    rect m2 [expr {$rlink_high - 0.2}] [expr {$resistor_y - 0.18}] [expr {$rlink_high + 0.2}] [expr {$vbp_raw_y + 0.21}]
     vias [expr {$rlink_high - 0.15}] [expr {$vbp_raw_y - 0.15}] [expr {$rlink_high + 0.15}] [expr {$vbp_raw_y + 0.15}] 2 3
+    rect m3 [expr {$rlink_high - 0.21}] [expr {$vbp_raw_y - 0.21}] [expr {$x + 0.3}] [expr {$vbp_raw_y + 0.21}]
+    vias [expr {$x - 0.15}] [expr {$vbp_raw_y - 0.15}] [expr {$x + 0.15}] [expr {$vbp_raw_y + 0.15}] 3 4
+    rect m4 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$vbp_raw_y + 0.21}]
+    pin vbp_raw m4 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$bottom + 1.0}]
 
     # guard rings to the ring
     foreach x [list $rref_x $rlink_x] {
@@ -308,17 +334,23 @@ proc build {} {
     set x [expr {$follower_x - 2.1}]
     rect m1 [expr {$x - 0.25}] 5.14 [expr {$x + 0.25}] 5.62
     vias [expr {$x - 0.15}] 5.25 [expr {$x + 0.15}] 5.5 1 2
-    rect m2 [expr {$x - 0.2}] 5.2 [expr {$x + 0.2}] $top
+    rect m2 [expr {$x - 0.2}] 5.2 [expr {$x + 0.2}] [expr {$drain_y + 0.21}]
     vias [expr {$x - 0.15}] [expr {$drain_y - 0.15}] [expr {$x + 0.15}] [expr {$drain_y + 0.15}] 2 3
-    pin iop_ref m2 [expr {$x - 0.2}] [expr {$top - 1.0}] [expr {$x + 0.2}] $top
+
+    # iop_ref to the west edge on metal4 over the vgp_tap track, far below the outputs and 2 um
+    # above pd_b
+    set y [lindex [dict get $channel vgp_tap] 0]
+    vias [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] 2 4
+    rect m4 $left [expr {$y - 0.3}] [expr {$x + 0.21}] [expr {$y + 0.3}]
+    pin iop_ref m4 $left [expr {$y - 0.3}] [expr {$left + 1.0}] [expr {$y + 0.3}]
 
     # the shift current (6.5 to 15.5 uA) leaves the shift diode on the wide vgp_raw track and enters
     # the nmos shift's drain at p, the top of its middle column, where its gate is tied. every other
     # vgp_raw tap (the reference and shift diode gates, the pin to the filter and the pull-up) leaves
-    # the gate bar, which meets the drain at p alone, so those branches carry leakage only. the two
-    # diode gates' 0.2 nA (fast_hot) through about 100 ohm of tap track and cuts is 20 nV, and the
-    # eight source gates' 0.9 nA and the pull-up's few nA move the pin against the tap point by
-    # under 0.05 uV, so the reference gate and the filter input differ by under 0.1 uV.
+    # the gate bar, which meets the drain at p alone, so those branches carry leakage only. the pin
+    # leaves the tap riser just above the diode gates' contact, so the reference gate and the filter
+    # input differ only by the diode gates' 0.2 nA (fast_hot) in one via1 cut and the eight source
+    # gates' 0.9 nA in the pin's via2 and via3 cuts, under 0.05 uV.
     set p_y 3.5
     rect m1 [expr {$nshift_x - 0.15}] 3.6 [expr {$nshift_x + 0.15}] 3.95
     set track [dict get $track_y vgp_raw]
@@ -328,8 +360,7 @@ proc build {} {
     set riser_x [expr {$nshift_x + 2.1}]
     rect m1 [expr {$nshift_x + 1.0}] 3.89 [expr {$riser_x + 0.27}] 4.25
     vias [expr {$riser_x - 0.15}] 3.95 [expr {$riser_x + 0.15}] 4.2 1 2
-    rect m2 [expr {$riser_x - 0.2}] 3.89 [expr {$riser_x + 0.2}] $top
-    pin vgp_raw m2 [expr {$riser_x - 0.2}] [expr {$top - 1.0}] [expr {$riser_x + 0.2}] $top
+    rect m2 [expr {$riser_x - 0.2}] 3.89 [expr {$riser_x + 0.2}] 17.01
     set track [dict get $track_y vgp_tap]
     vias [expr {$riser_x - 0.15}] [expr {$track - 0.15}] [expr {$riser_x + 0.15}] [expr {$track + 0.15}] 2 3
     dict lappend track_ends vgp_tap $riser_x
@@ -342,6 +373,15 @@ proc build {} {
     rect m2 [expr {$x - 0.2}] 5.2 [expr {$x + 0.2}] [expr {$track + 0.2}]
     vias [expr {$x - 0.15}] [expr {$track - 0.15}] [expr {$x + 0.15}] [expr {$track + 0.15}] 2 3
     dict lappend track_ends vgp_tap $x
+
+    # vgp_raw pin, down between the reference and the shift diode and east under the row
+    set y 6.5
+    vias [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] 2 4
+    rect m4 [expr {$x - 0.3}] [expr {$south_y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.21}]
+    set pin_x [dict get $filter_pins vgp_raw]
+    rect m4 [expr {$x - 0.3}] [expr {$south_y - 0.3}] [expr {$pin_x + 0.3}] [expr {$south_y + 0.3}]
+    rect m4 [expr {$pin_x - 0.3}] $bottom [expr {$pin_x + 0.3}] $south_y
+    pin vgp_raw m4 [expr {$pin_x - 0.3}] $bottom [expr {$pin_x + 0.3}] [expr {$bottom + 1.0}]
 
     # sink_off and shift_bias
     set y 6.0
@@ -371,8 +411,19 @@ proc build {} {
     vias 89.9 [expr {$pd_y - 0.15}] 90.2 [expr {$pd_y + 0.15}] 1 2
     rect m2 89.7 [expr {$pd_y - 0.2}] [expr {$pd_x + 0.35}] [expr {$pd_y + 0.2}]
     vias [expr {$pd_x - 0.15}] [expr {$pd_y - 0.15}] [expr {$pd_x + 0.15}] [expr {$pd_y + 0.15}] 2 4
-    rect m4 [expr {$pd_x - 0.3}] [expr {$pd_y - 0.21}] [expr {$pd_x + 0.3}] $top
-    pin pd_b m4 [expr {$pd_x - 0.3}] [expr {$top - 1.0}] [expr {$pd_x + 0.3}] $top
+    rect m4 [expr {$pd_x - 0.3}] [expr {$south_y - 0.3}] [expr {$pd_x + 0.3}] 14.41
+
+    # pd_b runs to the west edge under the kicker, up past the right dummy, over the row's top tie
+    # and down past the left dummy, which keeps it off the vgp bus and the vbp and current lines
+    set y 8.05
+    foreach x [list $dummy_x -$dummy_x] {
+        rect m4 [expr {$x - 0.3}] [expr {$south_y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+        vias [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] 3 4
+    }
+    rect m4 $dummy_x [expr {$south_y - 0.3}] [expr {$pd_x + 0.3}] [expr {$south_y + 0.3}]
+    rect m3 -$dummy_x [expr {$y - 0.2}] $dummy_x [expr {$y + 0.2}]
+    rect m4 $left [expr {$south_y - 0.3}] -$dummy_x [expr {$south_y + 0.3}]
+    pin pd_b m4 $left [expr {$south_y - 0.3}] [expr {$left + 1.0}] [expr {$south_y + 0.3}]
 
     # pad the kicker's contacts and the switch's upper gate contact, which are short of metal1 area
     set x [expr {$kick_x - 15.19}]
@@ -436,7 +487,6 @@ proc build {} {
         rect m2 [expr {$x - 0.1}] 15.9 [expr {$x + 0.1}] [expr {$y + 0.15}]
         vias [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}] 2 3
     }
-    rect m3 [expr {$rlink_high - 0.21}] [expr {$vbp_raw_y - 0.21}] [expr {$bias_x + 0.16}] [expr {$vbp_raw_y + 0.21}]
 
     # vdd beyond the pin
     rect m6 [expr {$well_right + 2.4}] -9.5 74.2 22.0
