@@ -9,7 +9,12 @@ proc rect {layer x1 y1 x2 y2} {
 proc vias {x1 y1 x2 y2 from to} {
     for {set level $from} {$level < $to} {incr level} {
         set upper [expr {$level + 1}]
-        if {$level == 5} {
+        if {$level == 6} {
+            # the via6 area holds its own enclosure, so it must be 1.9 um a side at least
+            rect m6 $x1 $y1 $x2 $y2
+            rect m7 $x1 $y1 $x2 $y2
+            rect via6 $x1 $y1 $x2 $y2
+        } elseif {$level == 5} {
             rect m6 [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
             rect m5 $x1 $y1 $x2 $y2
             rect via5 $x1 $y1 $x2 $y2
@@ -53,6 +58,15 @@ proc device {name x y orient gencell args} {
     delete
     getcell $definition $orient child 0 0 parent [um $x] [um $y]
     identify $name
+    select clear
+}
+
+# a drawn block as a subcell, its own origin on x y, turned as magic's getcell names it (0, 90 clockwise,
+# 180, 270, v for upside down)
+proc subcell {instance cell x y orient} {
+    box 0 0 0 0
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    identify $instance
     select clear
 }
 

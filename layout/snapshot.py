@@ -16,6 +16,7 @@ LAYERS = [
     ((67, 0), 0x808080, 11),  # Metal5
     ((36, 0), 0xe0c000, 12),  # MIM
     ((126, 0), 0x604020, 13), # TopMetal1
+    ((134, 0), 0x30a0e0, 14), # TopMetal2
 ]
 
 view = pya.LayoutView()

@@ -1,4 +1,5 @@
-"""Area of the drawn blocks from their sign-off reports, beside their device areas, and the cells' sum."""
+"""Area of the drawn blocks from their sign-off reports, beside their device areas, the cells' sum, and the whole
+macro's bounding box against that sum."""
 
 import argparse
 import json
@@ -12,6 +13,7 @@ MACRO = ROOT / "spice/wavmir.spice"
 BANK = "wavmir_nbank"
 DRAWN = (BANK, "wavmir_psrc", "wavmir_core")
 REPORTS = ROOT / "build/signoff"
+MACRO_REPORT = REPORTS / "wavmir_macro" / "report.json"
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -117,6 +119,13 @@ def rows(cells, macro_text, drawn):
     return found
 
 
+def over_sum(macro, cells_sum):
+    """How far the macro's bounding box exceeds the cells' sum, in %."""
+    if cells_sum <= 0:
+        raise AreaError("the cells' sum is not positive")
+    return 100 * (macro / cells_sum - 1)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
@@ -128,7 +137,10 @@ def main(argv=None):
     print(f"{'block':28} {'device um2':>11} {'area um2':>10}")
     for name, device, area, how in found:
         print(f"{name:28} {device * 1e12:11.0f} {area * 1e12:10.0f}  {how}")
-    print(f"{'sum of the cells':28} {'':11} {sum(row[2] for row in found) * 1e12:10.0f}")
+    cells_sum = sum(row[2] for row in found)
+    print(f"{'sum of the cells':28} {'':11} {cells_sum * 1e12:10.0f}")
+    macro = drawn_area(MACRO_REPORT, "wavmir")
+    print(f"{'wavmir, bounding box':28} {'':11} {macro * 1e12:10.0f}  {over_sum(macro, cells_sum):.1f}% over the cells' sum")
     return 0
 
 

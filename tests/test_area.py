@@ -78,3 +78,10 @@ def test_drawn_area_is_read_for_the_cell_named(tmp_path):
     assert area.drawn_area(report, "wavmir_filter_n") == pytest.approx(1687.5e-12)
     with pytest.raises(area.AreaError):
         area.drawn_area(report, "wavmir_filter_p")
+
+
+def test_macro_excess_over_the_cells_sum():
+    assert area.over_sum(115e-12, 100e-12) == pytest.approx(15.0)
+    assert area.over_sum(90e-12, 100e-12) == pytest.approx(-10.0)
+    with pytest.raises(area.AreaError):
+        area.over_sum(100e-12, 0.0)

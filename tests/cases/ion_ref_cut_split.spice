@@ -1,0 +1,8 @@
+* wavmir, flat with resistance, ion_ref in two pieces at the feed cascode's fingers
+.subckt wavmir vdd vss en isnk0 isrc0
+X0 ion_ref xcore_vbp_high xcore_pref vdd sg13_lv_pmos w=12u l=1u
+X1 xcore_pref xcore_vbp_high ion_ref__1 vdd sg13_lv_pmos w=12u l=1u
+X2 xcore_pref xcore_pgate vdd vdd sg13_lv_pmos w=8u l=2u
+R0 ion_ref ion_ref__1 4.2
+X3 ion_ref xnbank_vbn_feed xnbank_xsinks_mid_ref vss sg13_lv_nmos w=4u l=4u
+.ends
