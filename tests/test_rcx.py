@@ -7,7 +7,7 @@ import rcx
 from rawfile import write_raw
 
 CASES = Path(__file__).resolve().parent / "cases"
-BANK, SOURCES, CORE = rcx.BLOCKS
+BANK, SOURCES, CORE, MACRO = rcx.BLOCKS
 
 # rcx_core_sim_met.txt and rcx_core_c_sim_met.txt are what signoff sim printed in the resistance and the
 # capacitance-only runs of the core in the first run of scripts/rcx.py with the core, before its nres route was
@@ -28,14 +28,14 @@ def block_facts(**changes):
     return {"limit": 1.0, "resistors": 1843} | changes
 
 
-def test_blocks_are_the_bank_the_source_mirror_and_the_core():
-    assert [block.cell for block in rcx.BLOCKS] == ["wavmir_nbank", "wavmir_psrc", "wavmir_core"]
+def test_blocks_are_the_bank_the_source_mirror_the_core_and_the_whole_macro():
+    assert [block.cell for block in rcx.BLOCKS] == ["wavmir_nbank", "wavmir_psrc", "wavmir_core", "wavmir"]
 
 
 def test_the_core_adds_slow_cold_and_the_others_keep_their_corners():
     assert BANK.corners == SOURCES.corners == ("slow_hot", "fast_hot")
-    assert CORE.corners == ("slow_cold", "slow_hot", "fast_hot")
-    assert CORE.budget_pct == 0.1
+    assert CORE.corners == MACRO.corners == ("slow_cold", "slow_hot", "fast_hot")
+    assert CORE.budget_pct == MACRO.budget_pct == 0.1
     assert BANK.budget_pct is None and SOURCES.budget_pct is None
 
 
@@ -67,10 +67,19 @@ def test_core_configs_add_the_compliance_testbench():
                                    "post": "python3 scripts/post.py compliance"}]
 
 
+def test_macro_configs_add_the_cut_compliance_testbench():
+    for resistance in (True, False):
+        table = tomllib.loads(rcx.config_text(MACRO, resistance))
+        assert table["include"] == "signoff/wavmir_macro.toml"
+        assert table["bench"] == [{"name": "compliance_cut", "cell": "wavmir",
+                                   "command": "python3 scripts/ion_ref_cut.py --pieces --only compliance"}]
+
+
 def test_row_limits_come_from_the_locked_limits():
     assert rcx.row_limit(BANK) == 1.0
     assert rcx.row_limit(SOURCES) == 1.0
     assert rcx.row_limit(CORE) == 1.0
+    assert rcx.row_limit(MACRO) == 1.0
 
 
 def test_parser_reads_both_corners_of_each_block():
