@@ -25,6 +25,26 @@ Block diagram
 
 The core (wavmir_core, drawn) delivers its current twice to the bank, once into the reference branch (ion_ref) and once into the VB diode (ion_vb). The bank (wavmir_nbank, drawn) holds the VB generator and the sink array, and sinks two feed currents from the source mirror (wavmir_psrc, drawn), which builds its own reference and VB line from them. The four filters sit in the macro netlist, spice/wavmir.spice, as two drawn cells of fixed sizes: wavmir_filter_n on vgn and vbn with its capacitor to vss, and wavmir_filter_p on vgp and vbp with its capacitor to vdd.
 
+The macro is delivered as one drawn cell, wavmir, assembled by layout/wavmir.tcl from the drawn blocks, which it places as subcells under the netlist's instance names (doc/wavmir.png). North is up in the floor plan below, 480.4 x 136.0 um.
+
+::
+
+      isnk0 .. isnk7                                    isrc0 .. isrc3
+     ┌──────────────────────────────────────┐ ┌──────────────────────────────────┐
+     │ xnbank  wavmir_nbank  266.9 x 80.3   │ │ xpsrc  wavmir_psrc  205.6 x 45.3 │
+     │                                      │ │                                  ├─ vdd
+     │                                      │ └──────────────────────────────────┘
+     │                                      │  ┌──────┐ ┌───────────┐ ┌───────────┐
+     └──────────────────────────────────────┘  │ xfgn │ │   xfgp    │ │   xfbp    │
+     ┌────┐┌────────────────────────────────┐  ├──────┤ │ 75.8 sq.  │ │ 75.8 sq.  │
+     │vss ││ xcore  wavmir_core 241.9 x 48.3│  │ xfbn │ │           │ │           │
+     └────┘└────────────────────────────────┘  └──────┘ └───────────┘ └───────────┘
+      vss                en
+
+.. figure:: wavmir.png
+
+   The whole macro as drawn by layout/wavmir.tcl, topmetal2 straps in blue.
+
 Pins
 ----
 
@@ -357,6 +377,48 @@ Unless a figure names another run, every figure below comes from ``signoff run s
 
    Response of the worst source and the worst sink to VDD at each corner, from ``make psrr`` at commit f7deafe.
 
+The whole macro
+---------------
+
+The whole macro's configuration, signoff/wavmir_macro.toml, simulates the assembled cell extracted flat with capacitance only, the straps and routes between its blocks included. Its testbenches place wavmir itself, and the rows that need the reference current read it at a 0 V source that scripts/ion_ref_cut.py cuts into ion_ref at the drains of the core's ion_ref feed cascode. The figures come from the CI run at commit 108789f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 11 11 12 12
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Source ripple, 50 mV at 20 MHz on VDD (locked)
+     - at most 1%
+     - 0.267%
+     - 0.417%
+     - 0.225%
+     - 0.195%
+   * - Sink error, outputs 0.4 to 1.0 V
+     - at most 1%
+     - 0.400%
+     - 0.390%
+     - 0.391%
+     - 0.381%
+   * - Settled output shift after a 100 mV step
+     - at most 1%
+     - 0.374%
+     - 0.475%
+     - 0.377%
+     - 0.304%
+   * - Sink output impedance at 10 MHz, least of eight sinks (stretch)
+     - at least 200 kohm
+     - 279 kohm
+     - 306 kohm
+     - 248 kohm
+     - 252 kohm
+
+At slow_hot the eight sinks give 248.3 to 250.1 kohm at 10 MHz, the same as with the bank extracted alone (248.3 kohm), because each output is its block's own pin. The source ripple of the whole cell is 0.417% at slow_cold against 0.410% with the blocks extracted alone.
+
 Supply rejection
 ----------------
 
@@ -482,7 +544,7 @@ Every testbench loads each output with a model of its next stage (benches/loads.
 Area
 ----
 
-Every block is drawn. The areas are those that ``signoff run`` on each cell's configuration reports for its layout in the sign-off run at commit b53d23e, summed by ``scripts/area.py`` (doc/wavmir_core.png, doc/wavmir_nbank.png and doc/wavmir_psrc.png). The device area is W times L of every MOS and rppd. The whole macro is not assembled yet, so its area is the sum of its cells, without the wiring between them.
+Every block is drawn, and the whole macro is one drawn cell. The areas are those that ``signoff run`` on each cell's configuration reports for its layout in the CI run at commit 108789f, summed by ``scripts/area.py`` (doc/wavmir.png, doc/wavmir_core.png, doc/wavmir_nbank.png and doc/wavmir_psrc.png). The device area is W times L of every MOS and rppd. The whole macro's area is its bounding box, 14.1% over the sum of its cells, against a plan of at most 15%.
 
 .. list-table::
    :header-rows: 1
@@ -516,6 +578,10 @@ Every block is drawn. The areas are those that ``signoff run`` on each cell's co
      -
      - 57266
      -
+   * - wavmir, the whole macro
+     - 8163
+     - 65337
+     - 480.4 x 136.0
 
 Parasitics of the drawn blocks
 ------------------------------
@@ -560,7 +626,42 @@ The figures come from ``signoff extract`` of each block's configuration at commi
 Integration
 -----------
 
-The drop budgets of the drawn blocks assume the supply feed points of their layouts. The bank's topmetal1 vss plate is fed at its left end, where its vss pin lies, and the source mirror's topmetal1 vdd plate at its right end, where its vdd pin lies. The core's topmetal1 vdd plate is fed at its right end, where its vdd pin lies. The core's 1x source and R1 return to its substrate ring through one sense run of their own, so no other return flows between them wherever the core's vss is fed on that ring. The core is drawn to lie along the bank's south edge, with ion_ref, ion_vb, pd and pd_b on the edge that faces the bank and en on the far edge. Fed elsewhere, the drop pattern changes (the sink and source error budgets). Each output must stay on its next-stage load's side with as little capacitance to VDD as the routing allows, because every fF from a source to VDD adds about 1 dB to its response at 40 MHz.
+The macro is placed from its LEF abstract, lef/wavmir.lef, which Magic writes from the assembled cell (class BLOCK, 480.42 x 136.00 um, origin at the lower left, every other shape an obstruction). The pins lie on the cell's edges as below, in the macro's own coordinates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 58
+
+   * - Pin
+     - Layer
+     - Edge
+     - Position (um)
+   * - vdd
+     - TopMetal2
+     - east
+     - x 477.42 to 480.42, y 96.0 to 100.0, on a 4 um band that runs west over the source mirror
+   * - vss
+     - TopMetal2
+     - south, west
+     - x 0 to 4.0, y 0 to 4.0, the end of a 4 um strap along the whole south edge
+   * - en
+     - Metal4
+     - south
+     - x 255.93 to 256.53
+   * - isnk0 .. isnk7
+     - Metal3
+     - north
+     - 6.8 um wide at a 10.8 um pitch, isnk0 at x 65.13 to 71.93, isnk7 at x 140.73 to 147.53
+   * - isrc0 .. isrc3
+     - Metal3
+     - north
+     - 0.6 um wide at a 10 um pitch, isrc0 at x 286.99 to 287.59, isrc3 at x 316.99 to 317.59
+
+In a schematic the macro is the symbol xschem/wavmir.sym, whose netlist line places the SPICE subcircuit wavmir with the pins in the order above. The netlist that it needs is included by the integrator: build/netlists/wavmir.spice (the macro and its leaf schematics) or build/extracted/wavmir.spice (the whole cell extracted flat, as signoff makes it).
+
+The drop budgets of the drawn blocks assume the supply feed points of their layouts, and the assembly feeds each block there. The bank's topmetal1 vss plate is fed at its left end, over its vss pin, by a topmetal1 strap from the vss pin. The source mirror's topmetal1 vdd plate is fed over its vdd pin at its right end, and the core's topmetal1 vdd plate at its right end. The core's 1x source and R1 return to its substrate ring through one sense run of their own, and the ring is tapped at its lower left corner alone, so no other block's return flows through it. From each pin to each feed point the drop is 0.35 mV or less at the macro's own currents (layout/wavmir.tcl states the arithmetic), and since every block passes currents, not voltages, these drops move no output. The integrator's supply network must not add a second connection to the macro's straps inside the cell.
+
+Every output is its block's own pin carried to the north edge, so the macro adds no wiring to it. Each output must stay on its next-stage load's side with as little capacitance to VDD as the routing allows, because every fF from a source to VDD adds about 1 dB to its response at 40 MHz, and every fF on a sink lowers its output impedance (248 kohm at 10 MHz at slow_hot, against 200 kohm). Lines that follow VDD (a supply, a PMOS gate line, a clock or a digital bus of the baseband) must keep clear of the output pins and their routes.
 
 Behavioural model
 -----------------
@@ -585,8 +686,8 @@ What is not covered
 -------------------
 
 - Noise was not simulated.
-- Every block's figures come from its capacitance-only extraction. The wire and via resistance of the bank, the source mirror and the core was checked once outside CI (the resistance extraction page at commit cc162a6: 0.384% and 0.398% on the sink row with the bank so extracted, 0.440% and 0.350% on the source row with the source mirror so extracted, and the core current 0.056 to 0.096% lower with the core so extracted). The filters' wiring resistance was not extracted.
-- The whole macro is not assembled as one layout, so its area is the sum of the blocks' and no wiring between the blocks is extracted. Its own configuration holds the supply ripple row on the schematic and lists it as pending until the blocks are assembled.
+- Every block's figures come from its capacitance-only extraction. The wire and via resistance of the bank, the source mirror, the core and the whole macro was checked once outside CI (the resistance extraction page at commit 108789f: 0.385% and 0.397% on the sink row with the bank so extracted, 0.440% and 0.350% on the source row with the source mirror so extracted, the core current 0.056 to 0.096% lower with the core so extracted, and 0.063 to 0.110% lower with the whole macro so extracted, where the sink row gives 0.383 to 0.395%). The filters' wiring resistance was extracted only as part of the whole macro.
+- The electrical characteristics come from the macro's configuration with every block extracted alone. The whole cell, with the wiring between its blocks, is judged by its own configuration on the supply ripple row, the sink row, the 100 mV step and zout (below), and the records outside CI still come from earlier netlists, as each says.
 - Mismatch was run for the sink pair (50 samples at tt and at slow_cold in sign-off, and 200 samples of the extracted bank at slow_cold give 0.711%, ``signoff sim signoff/wavmir.toml mismatch --corner slow_cold --samples 200`` at commit 2d1040b) and for the core current at tt. The core current's mismatch record ran on the core's schematic, before the core was drawn. The sources' mismatch and the core spread at other corners were not run.
 - Supply ripple is held to 1% on the sources at 20 and 40 MHz. The sinks are not held to it, and above about 7 MHz their loads' own supply ripple moves them by more than 1% (see Supply rejection).
 - The short testbenches were also run at 60 crossings of process, temperature, supply and resistor corner outside CI (the crossings page), at commit 5266c66, before the source mirror, the filters and the core were drawn. No other crossing was run.

@@ -292,7 +292,7 @@ The macro signed off with the bank drawn and the model fitted was reviewed by re
 Review of the drawn source mirror and filters
 ---------------------------------------------
 
-The macro with the bank, the source mirror and both filter cells drawn was reviewed by reading its layout scripts, extracted netlists, records and datasheet, by both README commands on a fresh clone and by short runs. M1, M2 and M3 concern the outputs and the records of the whole macro, and they are closed by its assembly, which is not drawn yet. Until then each row names the run that will show it and what stands today.
+The macro with the bank, the source mirror and both filter cells drawn was reviewed by reading its layout scripts, extracted netlists, records and datasheet, by both README commands on a fresh clone and by short runs. M1, M2 and M3 concern the outputs and the records of the whole macro. M1 is closed by the assembly of the whole macro, and M2 and M3 by the renewal of the records on it, which has not been run yet, so those rows name the run that will show them and what stands today.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +307,7 @@ The macro with the bank, the source mirror and both filter cells drawn was revie
      - serious
      - The extracted bank alone gives a sink about 64 fF of output capacitance at slow_hot (250 kohm at 10 MHz). The stretch row fails at 80 fF, so the route from the bank's pin to the macro's edge has about 16 fF, and a 190 um Metal3 run is about 47 fF. No run judges the outputs with their wiring between blocks.
      - A sink's route adds at most 8 fF, on one straight track from the bank's pin to the macro's edge, off the supply straps and the gate lines, and zout is read on the whole extracted macro at every sink.
-     - Open until the whole macro is assembled. The run that will show it is sink_zout, worst of eight sinks, in ``signoff run signoff/wavmir_macro.toml`` on the whole extracted macro. Today every block is extracted in the macro's run and sink_zout gives 248.6 kohm at slow_hot without the wiring between blocks (CI run at commit b53d23e).
+     - sink_zout of ``signoff run signoff/wavmir_macro.toml`` on the whole macro extracted flat, in the CI run at commit 108789f: 248.3 kohm at slow_hot, the worst of the eight sinks (248.3 to 250.1 kohm there) and of the corners (up to 305.8 kohm at slow_cold). Each output is its block's own pin carried to the north edge, so the assembly adds no route to it, and the figure equals the one with the bank extracted alone (248.3 kohm). The assembly script finds no inner route crossing an output's track.
    * - M2
      - medium
      - With their loads on the rippled supply, the sinks move 2.6% for 50 mV at 20 MHz at slow_cold and pass 1% from 7.2 to 17.7 MHz. No row covers the sinks' supply response, and the output capacitance that sets it is the one that M1 bounds.
@@ -327,7 +327,7 @@ The macro with the bank, the source mirror and both filter cells drawn was revie
 Review of the plan for the drawn core and the whole macro
 ---------------------------------------------------------
 
-The plan's sections for the core, the absence of trim and the whole macro's assembly were reviewed against the specification, the netlists, the drawn cells and the sign-off command, with short runs. No core or macro layout existed then. R1, R2 and R3 concern the assembly and are closed by it. The core was drawn in the same change as the rest of this table, so the after figures hold all five blocks extracted.
+The plan's sections for the core, the absence of trim and the whole macro's assembly were reviewed against the specification, the netlists, the drawn cells and the sign-off command, with short runs. No core or macro layout existed then. R1, R2 and R3 concern the assembly and are closed by it, with the figures of the CI run at commit 108789f on the whole macro drawn and extracted flat. The core was drawn before the assembly, so the other rows' after figures hold all five blocks extracted alone.
 
 .. list-table::
    :header-rows: 1
@@ -342,17 +342,17 @@ The plan's sections for the core, the absence of trim and the whole macro's asse
      - serious
      - Every testbench reads the reference current at a 0 V source that only the bench copy of the macro (wavmir_probed) has. A configuration whose one cell is wavmir is never reached by those decks, and the flat extraction has no place for the source, so the sink row, zout and step on the whole macro cannot be measured.
      - The whole macro's decks instantiate wavmir itself. Rows that need the reference current run as a command bench that inserts the 0 V source into ion_ref of the extracted netlist at the drains of the core's ion_ref feed cascode, found by their other terminal on xcore_pref, and a test holds the cut and uncut sink currents equal.
-     - Open until the whole macro is assembled. signoff/wavmir_macro.toml lists wavmir alone, and its ripple deck (benches/macro_ripple.sp) instantiates wavmir and prints the least settled source current in place of the core current. The run that will show the fix is ``signoff run signoff/wavmir_macro.toml`` printing the sink error and a live core current through the cut at every corner.
+     - ``signoff run signoff/wavmir_macro.toml`` in the CI run at commit 108789f, on the whole macro extracted flat: the command bench (scripts/ion_ref_cut.py) finds the feed cascode's fingers by their terminals on xcore_pref and ion_ref and prints the sink error (0.381 to 0.400%), the step (0.304 to 0.475%), zout and a live core current (6.169 to 15.18 uA) at every corner. tests/test_ion_ref_cut.py holds the sink currents of the cut and uncut netlists equal within 1 ppm on the schematic and on the flat extraction, and fails the cut where it finds no such device, more than one ion_ref net, or fingers on pieces of xcore_pref.
    * - R2
      - serious
      - The proposed locked row on the whole macro was the DC sink row, which a capacitance-only extraction holds at the bank's own figure whatever the wiring. What the wiring can break is the ripple: about 12 fF from a line that follows VDD to a source output takes slow_cold from 0.40% to 1%.
      - The whole macro's locked row is supply_ripple. The sink row, zout and step are rows of the project's own there, and the resistance extraction record covers the whole macro's feed points.
-     - The locked limits of the whole macro hold supply_ripple, in signoff/wavmir_macro.toml with ``layout = ""``. In the CI run at commit b53d23e it runs on the schematic (0.460% at slow_cold) and stays pending for want of a layout, so that configuration ends SIGNOFF OPEN. The assembly will show it on the whole extracted macro at every corner, with a layout fault of the assembly.
+     - supply_ripple on the whole macro extracted flat, in the CI run at commit 108789f: 0.267% (tt), 0.417% (slow_cold), 0.225% (slow_hot) and 0.195% (fast_hot), against 0.410% at slow_cold with the blocks extracted alone, and SIGNOFF PASS with signoff/pending empty. The assembly's planted fault (tests/faults/macro_gate_lines_exchanged.patch, the filtered ends of vgn and vbn exchanged at the filters) is caught by LVS. ``make rcx`` at commit 108789f extracts the whole macro with resistance: the sink row gives 0.383 to 0.395% and the core current moves by -0.063 to -0.110%, 0.014% more than with the core alone so extracted, which was not traced.
    * - R3
      - medium
      - The bank and the source mirror hold gate lines, feeds, pd, pd_b and a supply pin among their outputs, so with the output edges on the macro's north edge every filter path crosses an output group.
      - Each block's script moves every pin other than its outputs to the edges facing the core, the filters or a channel before assembly, and passes its own configuration again.
-     - Open until the whole macro is assembled, whose script will print each inner route's length and any crossing of an output track. The drawn core already has only ion_ref, ion_vb, pd and pd_b on its north edge and en on its south edge (doc/wavmir_core.png).
+     - The bank now holds its gate lines, feeds, vdd and pd on its east edge and ion_ref and ion_vb on its south edge, and the source mirror holds iop_ref, iop_vb and pd_b on its west edge and its gate-line pairs and vdd on its south edge. Both passed their own configurations again in the CI run at commit 108789f (0.399% and 0.324% at their worst corners). layout/wavmir.tcl prints fifteen inner routes of 3.9 to 102.9 um and no crossing of an output track.
    * - R4
      - minor
      - A matched client on the core's gate line gives 174.6, 171.5 and 168.0 uS at -40, 27 and 85 C at tt, a span of 3.9%, where the plan said about 1%. A diode client fed by a source output moves by under 1%, so the spread depends on how the client is biased.

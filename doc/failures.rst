@@ -137,3 +137,18 @@ Core current lowered by the first nres route
 --------------------------------------------
 
 The first resistance extraction of the drawn core gave a core current 0.21% (slow_cold) to 0.30% (slow_hot) below the capacitance-only figure, where the script's comments had put the k side's wiring under 0.1%. Shorting the extracted wire resistors one net at a time showed about 16 ohm in series with r1 on nres: each k unit's source reached the track through a single via2, and the track met r1's high head through a two-cut via2 landing (11.6 ohm). Each k column now carries a metal3 strap with a via2 on every site, nres runs on metal3 and metal4 in parallel, and a field of via2 lands it on r1. The record then gives -0.056 to -0.096%, within the 0.1% that the script budgets for the sense offset and the series wiring together (``make rcx`` at commit cc162a6).
+
+Device cells moved by half a grid step in the first assembled macro
+-------------------------------------------------------------------
+
+The first whole macro read the blocks from the .mag files that their own scripts leave, and the kit's DRC deck found Gat.a and V1.c errors inside the core and the source mirror, where no block alone had any. A KLayout XOR of each placed block against its own GDS showed 5 nm slivers at devices whose generated cell two blocks share by name (the core's and the source mirror's sg13_lv_nmos_CR4HGS among them). One block had saved that cell without its finer scale line, so the copy that the macro loaded put its half-grid edges 5 nm off. Saving every cell of the session had also renamed the shared cells inside the blocks' own folders. layout/wavmir.tcl now reads each block from its own GDS with ``gds readonly true`` and writes it back unchanged, so the XOR of every placed block against its GDS is empty, and every cell that it saves goes to the macro's own build folder.
+
+Gate-line stacks on the filters' own top via
+--------------------------------------------
+
+The first routes of vgn and vbn ended in a stack to topmetal1 on the filter's b strip at 1.4 um from the filter's own via stack, and the deck found M4.b, M5.b and TV1.b between the two. The stacks now land at the cell's edge, where the topmetal1 pad bridges onto the strip, 1.4 um further out. A topmetal2 patch of 1.9 um on the bank's vdd stack failed TM2.a and is 2 um tall now.
+
+Symbol testbench with an undriven net
+-------------------------------------
+
+The first schematic that places the macro's symbol held its sources and loads in a code block, so en had no driver in xschem's view, and xschem exited 10 with nothing on its output (the reason, "undriven node: en", is written only to a log given with -l). The sources are now drawn as vsource and res devices and the next-stage loads as a symbol of their own (tests/cases/loaded_outputs.sym).

@@ -196,7 +196,8 @@ proc build {} {
     # source mirror. the core is tapped at its ring's lower left corner alone, so no other block's return
     # crosses its sense point. the bank's 0.25 mA (sinks, reference and feeds at fast_hot) sees
     #   6 squares of 10 um topmetal1 at 0.021 ohm/sq and 4 topvia2 cuts, about 0.6 ohm, 0.15 mV
-    # between its plate and the pin, common to every unit of the bank.
+    # between its plate and the pin, common to every unit of the bank. the core's return adds its own
+    # metal1 stub, 23 squares and about 3 ohm, 0.2 mV at its 70 uA, common to the whole core.
     rect m6 1.83 0 11.83 55.72
     rect m6 1.83 55.72 3.83 76.62
     vias 2.0 0.3 11.5 3.7 6 7
