@@ -68,12 +68,17 @@ def ratio_errors(currents):
     return errors
 
 
+def output_error(currents):
+    """Worst output error against 20 uA, in %, unsigned."""
+    _, error = measure.worst({name: 100 * (currents[name] / NOMINAL - 1) for name in output_names()})
+    return abs(error)
+
+
 def function():
     vectors = load("function.raw")
     currents = means(vectors, output_names() + [REF_N, REF_P, "v(vdd)"], 55e-6, 60e-6)
-    _, output_error = measure.worst({name: 100 * (currents[name] / NOMINAL - 1) for name in output_names()})
     _, ratio_error = measure.worst(ratio_errors(currents))
-    say("output_error_pct", abs(output_error))
+    say("output_error_pct", output_error(currents))
     say("ratio_error_pct", abs(ratio_error))
     say("core_ua", currents[REF_N] * 1e6)
     say("ref_p_ua", currents[REF_P] * 1e6)
@@ -121,6 +126,8 @@ def sweep_errors(vectors, pins, reference, bottom=None, top=None):
 
 def compliance():
     vectors = load("compliance.raw")
+    core = float(np.mean(np.real(ngraw.vector(vectors, REF_N))))
+    alive(core)
     pins = [f"i(vsnk{index})" for index in range(8)]
     _, errors = sweep_errors(vectors, pins, REF_N, bottom=0.4, top=1.0)
     _, worst_error = measure.worst({name: measure.worst(list(enumerate(error)))[1]
@@ -128,7 +135,7 @@ def compliance():
     say("sink_error_pct", abs(worst_error))
 
     # the edge is sought over the whole sweep, which starts below the row's 0.4 V
-    say("core_ua", float(np.mean(np.real(ngraw.vector(vectors, REF_N)))) * 1e6)
+    say("core_ua", core * 1e6)
     sweep, errors = sweep_errors(vectors, pins, REF_N)
     try:
         edges = {name: measure.compliance_edge(sweep, error) for name, error in errors.items()}
@@ -142,12 +149,14 @@ def compliance():
 
 def source_compliance():
     vectors = load("source_compliance.raw")
+    core = float(np.mean(np.real(ngraw.vector(vectors, REF_N))))
+    alive(core)
     supply = float(np.mean(np.real(ngraw.vector(vectors, "v(vdd)"))))
     sweep, errors = sweep_errors(vectors, [f"i(vsrc{index})" for index in range(4)], REF_P, top=supply - 0.4)
     _, worst_error = measure.worst({name: measure.worst(list(enumerate(error)))[1]
                                     for name, error in errors.items()})
     say("source_error_pct", abs(worst_error))
-    say("core_ua", float(np.mean(np.real(ngraw.vector(vectors, REF_N)))) * 1e6)
+    say("core_ua", core * 1e6)
 
 
 STEPS = [(50e-6, 100e-6), (150e-6, 200e-6), (250e-6, 300e-6), (350e-6, 400e-6)]
@@ -155,6 +164,9 @@ STEPS = [(50e-6, 100e-6), (150e-6, 200e-6), (250e-6, 300e-6), (350e-6, 400e-6)]
 
 def step():
     vectors = load("step.raw")
+    time = ngraw.vector(vectors, "time")
+    core = measure.window_mean(time, ngraw.vector(vectors, REF_N), 45e-6, 50e-6)
+    alive(core)
     shifts = {}
     core_shifts = {}
     for index, (edge, end) in enumerate(STEPS):
@@ -165,8 +177,7 @@ def step():
         core_shifts[index] = relative(after[REF_N], before[REF_N])
     say("shift_pct", abs(measure.worst(shifts)[1]))
     say("core_shift_pct", abs(measure.worst(core_shifts)[1]))
-    time = ngraw.vector(vectors, "time")
-    say("core_ua", measure.window_mean(time, ngraw.vector(vectors, REF_N), 45e-6, 50e-6) * 1e6)
+    say("core_ua", core * 1e6)
 
 
 RIPPLE_START = 25e-6

@@ -48,11 +48,8 @@ def netlisted(folder):
     return netlist
 
 
-def output_error(raw):
-    vectors = ngraw.plot(raw)
-    currents = post.means(vectors, post.output_names(), 55e-6, 60e-6)
-    _, error = measure.worst({name: 100 * (currents[name] / post.NOMINAL - 1) for name in post.output_names()})
-    return abs(error)
+def output_currents(raw):
+    return post.means(ngraw.plot(raw), post.output_names(), 55e-6, 60e-6)
 
 
 def test_placed_symbol_gives_the_function_testbench_output_error(netlists, tmp_path):
@@ -68,5 +65,8 @@ def test_placed_symbol_gives_the_function_testbench_output_error(netlists, tmp_p
     for result in results.values():
         assert not result.failure, result.failure
     function = simrun.printed_number(results["function", "tt"], "output_error_pct")
-    symbol = output_error(out / "spec" / "symbol" / "tt" / "symbol.raw")
+    currents = output_currents(out / "spec" / "symbol" / "tt" / "symbol.raw")
+    _, least = measure.least({name: abs(value) for name, value in currents.items()})
+    assert least > 10e-6, f"an output of the placed symbol carries {least * 1e6:.3g} uA, so the macro is not running"
+    symbol = post.output_error(currents)
     assert abs(symbol - function) <= AGREEMENT, f"symbol {symbol:.4f}%, function testbench {function:.4f}%"

@@ -85,6 +85,20 @@ def test_step_of_a_dead_circuit_fails(tmp_path, monkeypatch):
         post.step()
 
 
+def test_step_of_a_core_at_leakage_fails(tmp_path, monkeypatch):
+    step_raw(tmp_path, [1e-4, 1e-4, 1e-4, 1e-4, 1e-4])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="not running"):
+        post.step()
+
+
+def test_compliance_of_a_core_at_leakage_fails(tmp_path, monkeypatch):
+    compliance_raw(tmp_path, 0.15, 0.02, reference=1e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="not running"):
+        post.compliance()
+
+
 def test_ratio_errors_take_each_side_against_its_own_reference():
     currents = {name: 20e-6 for name in post.output_names()}
     currents[post.REF_N] = 10e-6
@@ -243,3 +257,12 @@ def test_zout_with_a_missing_run_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(measure.MeasureError, match="8 sinks"):
         post.zout()
+
+
+def test_source_compliance_of_a_core_at_leakage_fails(tmp_path, monkeypatch):
+    names = ["v(sweep)", "v(vdd)", post.REF_N, post.REF_P] + [f"i(vsrc{index})" for index in range(4)]
+    rows = [[voltage, 1.2, 1e-9, 1e-9] + [2e-9] * 4 for voltage in np.arange(0.2, 1.0001, 0.01)]
+    write_raw(tmp_path / "source_compliance.raw", names, rows, plotname="DC transfer characteristic")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="not running"):
+        post.source_compliance()
