@@ -106,12 +106,11 @@ $(FILTERS:%=build/layout/%.gds) &: layout/wavmir_filters.tcl layout/draw.tcl lay
 
 # finger counts and resistor pieces of each extracted cell and of the whole macro against the schematic, which
 # LVS does not compare
-fingers: setup netlists layout
+fingers: setup netlists layout build/extracted/wavmir.spice
 	@for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
 	  $(PYTHON) scripts/fingers.py build/extracted/$$cell.spice build/netlists/$$cell.spice || exit 1; \
 	done
-	signoff extract signoff/wavmir_macro.toml wavmir
 	$(PYTHON) scripts/fingers.py build/extracted/wavmir.spice build/netlists/wavmir.spice
 
 # the whole macro extracted flat, as signoff hands it to the macro's testbenches

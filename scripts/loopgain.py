@@ -34,15 +34,9 @@ BENCH = """\
 .include {cells}
 .include {probed}
 .include {root}/benches/loads.spice
-
-vsupply supply 0 {{vdd}}
-rsupply supply vdd 1
-vload vload 0 {{vdd}}
-venable enable 0 {{vdd}}
-renable enable en 1k
+.include {root}/benches/steady_setup.sp
 
 xdut vdd 0 en isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 wavmir_probed
-xload vload isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 loaded_outputs
 
 .param loop_current=0
 .control

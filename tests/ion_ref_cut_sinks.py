@@ -20,15 +20,9 @@ DECK = """* wavmir sinks on their loads, {label} netlist
 .include {header}
 .include {cells}
 .include {root}/benches/loads.spice
-
-vsupply supply 0 {{vdd}}
-rsupply supply vdd 1
-vload vload 0 {{vdd}}
-venable enable 0 {{vdd}}
-renable enable en 1k
+.include {root}/benches/steady_setup.sp
 
 xdut vdd 0 en {ports} wavmir
-xload vload {ports} loaded_outputs
 
 .control
 set num_threads=1

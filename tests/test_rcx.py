@@ -59,20 +59,17 @@ def test_source_configs_add_the_source_compliance_testbench():
     assert "bench" not in tomllib.loads(rcx.config_text(BANK, True))
 
 
-def test_core_configs_add_the_compliance_testbench():
-    for resistance in (True, False):
-        table = tomllib.loads(rcx.config_text(CORE, resistance))
-        assert table["include"] == "signoff/wavmir_core.toml"
-        assert table["bench"] == [{"name": "compliance", "deck": "benches/compliance.sp",
-                                   "post": "python3 scripts/post.py compliance"}]
-
-
-def test_macro_configs_add_the_cut_compliance_testbench():
-    for resistance in (True, False):
-        table = tomllib.loads(rcx.config_text(MACRO, resistance))
-        assert table["include"] == "signoff/wavmir_macro.toml"
-        assert table["bench"] == [{"name": "compliance_cut", "cell": "wavmir",
-                                   "command": "python3 scripts/ion_ref_cut.py --pieces --only compliance"}]
+@pytest.mark.parametrize("block, include, bench", [
+    (CORE, "signoff/wavmir_core.toml",
+     {"name": "compliance", "deck": "benches/compliance.sp", "post": "python3 scripts/post.py compliance"}),
+    (MACRO, "signoff/wavmir_macro.toml",
+     {"name": "compliance_cut", "cell": "wavmir", "command": "python3 scripts/ion_ref_cut.py --pieces --only compliance"}),
+], ids=["core", "macro"])
+@pytest.mark.parametrize("resistance", [True, False])
+def test_core_and_macro_configs_add_their_compliance_testbench(block, include, bench, resistance):
+    table = tomllib.loads(rcx.config_text(block, resistance))
+    assert table["include"] == include
+    assert table["bench"] == [bench]
 
 
 def test_row_limits_come_from_the_locked_limits():
