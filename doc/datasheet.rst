@@ -185,7 +185,7 @@ Unless a figure names another run, every figure below comes from ``signoff run s
      - 1 (stretch)
      - extracted
    * - Sink output impedance, least of eight
-     - 10 MHz
+     - 10 MHz, pins at 0.7 V [#zout]_
      - 248.6
      - 279.1
      - 306.2
@@ -362,6 +362,7 @@ Unless a figure names another run, every figure below comes from ``signoff run s
      - model
 
 .. [#edge] slow_cold meets 1% from the start of the sweep at 0.2 V, so its edge is 0.2 V or lower.
+.. [#zout] At 85 C the stretch row is missed with the pins at 0.4 V, with them at 0.5 V at slow_hot and fast_hot, and with each sink on its next-stage load at slow_hot, because the unit cascode leaves saturation there.
 .. [#fit] The model testbench's fit of the bank alone and of the source mirror alone, both extracted, at each corner, printed by it as sink_ro_mohm and source_ro_mohm.
 .. [#psrr] The AC response of the worst output, as its AC current over its DC current per volt of AC on VDD and on the loads' supply, from ``make psrr`` at commit f7deafe with the bank, the source mirror and the filters extracted and the core as its schematic (the page on supply rejection of the outputs), swept from 1 kHz to 1 GHz. Its prediction of the ripple row at 20 MHz (0.05 V times the response) lies within 3% of the 20 MHz part of the ripple testbench's current at every corner, and the ripple figure is 0.02 to 0.08 points higher because the testbench also counts a small rectified shift of the mean. The ripple frequencies are where the AC prediction reaches 1%, so the ripple testbench reaches 1% a little lower.
 
@@ -410,14 +411,14 @@ The whole macro's configuration, signoff/wavmir_macro.toml, simulates the assemb
      - 0.475%
      - 0.377%
      - 0.304%
-   * - Sink output impedance at 10 MHz, least of eight sinks (stretch)
+   * - Sink output impedance at 10 MHz, pins at 0.7 V, least of eight sinks (stretch)
      - at least 200 kohm
      - 279 kohm
      - 306 kohm
      - 248 kohm
      - 252 kohm
 
-At slow_hot the eight sinks give 248.3 to 250.1 kohm at 10 MHz, the same as with the bank extracted alone (248.3 kohm), because each output is its block's own pin. The source ripple of the whole cell is 0.417% at slow_cold against 0.410% with the blocks extracted alone.
+At slow_hot the eight sinks give 248.3 to 250.1 kohm at 10 MHz with the pins at 0.7 V, the same as with the bank extracted alone (248.3 kohm), because each output is its block's own pin. The source ripple of the whole cell is 0.417% at slow_cold against 0.410% with the blocks extracted alone.
 
 Supply rejection
 ----------------
@@ -661,7 +662,7 @@ In a schematic the macro is the symbol xschem/wavmir.sym, whose netlist line pla
 
 The drop budgets of the drawn blocks assume the supply feed points of their layouts, and the assembly feeds each block there. The bank's topmetal1 vss plate is fed at its left end, over its vss pin, by a topmetal1 strap from the vss pin. The source mirror's topmetal1 vdd plate is fed over its vdd pin at its right end, and the core's topmetal1 vdd plate at its right end. The core's 1x source and R1 return to its substrate ring through one sense run of their own, and the ring is tapped at its lower left corner alone, so no other block's return flows through it. From each pin to each feed point the drop is 0.35 mV or less at the macro's own currents (layout/wavmir.tcl states the arithmetic), and since every block passes currents, not voltages, these drops move no output. The integrator's supply network must not add a second connection to the macro's straps inside the cell.
 
-Every output is its block's own pin carried to the north edge, so the macro adds no wiring to it. Each output must stay on its next-stage load's side with as little capacitance to VDD as the routing allows, because every fF from a source to VDD adds about 1 dB to its response at 40 MHz, and every fF on a sink lowers its output impedance (248 kohm at 10 MHz at slow_hot, against 200 kohm). Lines that follow VDD (a supply, a PMOS gate line, a clock or a digital bus of the baseband) must keep clear of the output pins and their routes.
+Every output is its block's own pin carried to the north edge, so the macro adds no wiring to it. Each output must stay on its next-stage load's side with as little capacitance to VDD as the routing allows, because every fF from a source to VDD adds about 1 dB to its response at 40 MHz, and every fF on a sink lowers its output impedance (248 kohm at 10 MHz at slow_hot with the pins at 0.7 V, against 200 kohm, and less than 200 kohm at 85 C with the pins at 0.4 V). Lines that follow VDD (a supply, a PMOS gate line, a clock or a digital bus of the baseband) must keep clear of the output pins and their routes.
 
 Behavioural model
 -----------------
@@ -677,6 +678,8 @@ with dT the temperature less tnom and s(en) a smooth switch at half the supply. 
 where V is the pin voltage (for a source, its drop from VDD), r the output's ratio to the core current, R_o its output resistance at I_0 and pin voltage V_pin, and k(x) = tanh(x^s)^(1/s) its knee, with a knee voltage V_k that moves with temperature. The supply carries the quiescent current as a multiple of the core current, besides the sources' currents.
 
 The model testbench (``model`` in signoff/wavmir.toml) fits every parameter at each corner from runs of the blocks alone at that corner: the core on the bank's input voltages over temperature and supply, the bank (extracted) on ideal core currents with every sink pin swept, and the source mirror on the bank's feed currents with every source pin swept, each at the corner's temperature and at the far end of the temperature range for the knees' drift. It then runs the fitted model and the whole macro on transistors on the same sweep and prints the worst error between them. The fit holds the transistors within 0.13% on the sinks and 0.20% on the sources from 0.4 to 1.0 V (the sign-off run at commit b53d23e). A wiring slip of the macro that no block run sees, the outputs of the two NMOS gate-line filters exchanged, gives 60 to 110% and is caught (tests/faults/filters_exchanged.patch).
+
+The parameter defaults in model/wavmir.va are not a fit at any corner. The model testbench writes the card that it fits at each corner, wavmir_fitted.mod, into that corner's run folder (build/signoff/wavmir/spec/model/NAME/ after ``signoff sim signoff/wavmir.toml model --corner NAME``), and the model row holds that card, so a simulation at a corner must use that corner's card. Every run of that configuration empties build/signoff/wavmir/ first, so the card must be copied out before the next one.
 
 Away from the corner it was fitted at, the model was swept over VDD from 1.08 to 1.32 V and over -40 to 85 C in 5 C steps at each corner, and checked against the transistors at -40 C and 1.08 V, 27 C and 1.2 V, and 85 C and 1.32 V (``make model-record`` at commit 1c56d5a with the bank extracted and the other blocks as schematics, the model record page). The worst sink error of those checks is 0.48% and the worst source error 0.53%, both at fast_hot, -40 C, 1.08 V.
 

@@ -65,7 +65,7 @@ The figures below come from `signoff run signoff/wavmir.toml` at commit 108789f,
 | Reference loop phase margin | at least 60 deg | 69.9 deg | fast_hot |
 | Core loop gain peak | at most -2 dB | -4.97 dB | slow_hot |
 | Source error, 0.2 V to VDD - 0.4 V (stretch) | at most 1% | 0.437% | slow_hot |
-| Sink output impedance at 10 MHz, least of eight sinks (stretch) | at least 200 kohm | 249 kohm | slow_hot |
+| Sink output impedance at 10 MHz, pins at 0.7 V, least of eight sinks (stretch) | at least 200 kohm | 249 kohm | slow_hot (missed at 85 C with the pins at 0.4 V) |
 | Verilog-A model against transistors, sinks 0.4 to 1.0 V | at most 2% | 0.132% | fast_hot |
 
 The same run prints these measured figures, with limits of the project's own where one is given.
@@ -104,7 +104,7 @@ Each drawn cell is also judged alone by a configuration of kind analog, with its
 | wavmir_macro | Source ripple, 50 mV at 20 MHz | at most 1% | 0.267% | 0.417% | 0.225% | 0.195% | 65337 um2 (cells 57266 um2) |
 | wavmir_macro | Sink error, outputs 0.4 to 1.0 V | at most 1% | 0.400% | 0.390% | 0.391% | 0.381% | |
 | wavmir_macro | Settled output shift after a 100 mV step | at most 1% | 0.374% | 0.475% | 0.377% | 0.304% | |
-| wavmir_macro | Sink output impedance at 10 MHz, least of eight sinks (stretch) | at least 200 kohm | 279 kohm | 306 kohm | 248 kohm | 252 kohm | |
+| wavmir_macro | Sink output impedance at 10 MHz, pins at 0.7 V, least of eight sinks (stretch) | at least 200 kohm | 279 kohm | 306 kohm | 248 kohm | 252 kohm | |
 
 One resistance extraction of each of the bank, the source mirror, the core and the whole macro outside CI (`make rcx` at commit 108789f) gives a sink error of 0.385% at slow_hot and 0.397% at fast_hot with the bank so extracted, and a source error of 0.440% and 0.350% with the source mirror so extracted, each within 0.02% of its capacitance-only figure. With the core so extracted the core current is 0.056% (slow_cold) to 0.096% (slow_hot) below its capacitance-only figure. With the whole macro so extracted, its feed points and straps included, the sink error is 0.383 to 0.395%, and the core current is 0.063% (slow_cold) to 0.110% (slow_hot) low, 0.014% more than with the core alone so extracted and 0.010% over the 0.1% that the core's script budgets for its own wiring. Where the extra 0.014% arises was not traced (doc/rc_extraction.rst). The short benches were also run at 60 crossings of process, temperature, supply and resistor corner outside CI (`make crossings` at commit 5266c66, with the bank extracted and the other blocks as schematics), where every row that holds at every corner holds at every crossing (doc/crossings.rst).
 
